@@ -1,0 +1,100 @@
+trim DAC into the tier-2 reference, all 32 codes
+* ==============================================================================
+* dac.sp    Trim DAC current over every code
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply and reference
+* ------------------------------------------------------------------------------
+
+VSUP   vsup   0      {vdd}
+LGRID  vsup   vgrid  0.2n
+RGRID  vgrid  vcc    0.1
+
+BREF   iref   0      I = 100u*(temper + 273.15)/300.15 * max(0, min(1, v(iref)/0.3))
+RREF   iref   0      1meg
+
+* ------------------------------------------------------------------------------
+* Trim pins
+* ------------------------------------------------------------------------------
+* Sources start at code 0 and are set by alter in the sweep below.
+
+VT4    t4s    0      0
+VT3    t3s    0      0
+VT2    t2s    0      0
+VT1    t1s    0      0
+VT0    t0s    0      0
+RT4    t4s    trim4  1k
+RT3    t3s    trim3  1k
+RT2    t2s    trim2  1k
+RT1    t1s    trim1  1k
+RT0    t0s    trim0  1k
+
+* ------------------------------------------------------------------------------
+* DAC, bias block and tier-2 load
+* ------------------------------------------------------------------------------
+
+XDAC   trim4 trim3 trim2 trim1 trim0 vgp i2 vcc 0  mssda_trim_dac
+VI2    i2     i2b    0
+XBIAS  iref i2b vb1 vb2 vgp vcc 0                  mssda_bias
+
+XRB2   vb2    b2     0      rppd w=1u l=7.51u b=0
+VC2    c2     0      1.3
+XQ301  c2  b2  0  0  npn13G2 Nx=1
+XQ302  c2  b2  0  0  npn13G2 Nx=1
+XQ303  c2  b2  0  0  npn13G2 Nx=1
+XQ304  c2  b2  0  0  npn13G2 Nx=1
+XQ305  c2  b2  0  0  npn13G2 Nx=1
+XQ306  c2  b2  0  0  npn13G2 Nx=1
+XQ307  c2  b2  0  0  npn13G2 Nx=1
+XQ308  c2  b2  0  0  npn13G2 Nx=1
+XQ309  c2  b2  0  0  npn13G2 Nx=1
+XQ310  c2  b2  0  0  npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Code sweep
+* ------------------------------------------------------------------------------
+* The nodesets let every code's operating point converge without gmin
+* stepping, which is five times faster.
+
+.nodeset v(iref)={vdd - 1.1} v(vgp)={vdd - 1.1} v(vb1)=0.83 v(vb2)=0.8 v(i2)=0.9
+
+.control
+op
+setplot const
+let high = op1.v(vsup)
+let current = vector(32)
+let code = 0
+while code < 32
+  let bit4 = floor(const.code/16) % 2
+  let bit3 = floor(const.code/8) % 2
+  let bit2 = floor(const.code/4) % 2
+  let bit1 = floor(const.code/2) % 2
+  let bit0 = const.code % 2
+  alter VT4 dc = $&const.bit4 * $&const.high
+  alter VT3 dc = $&const.bit3 * $&const.high
+  alter VT2 dc = $&const.bit2 * $&const.high
+  alter VT1 dc = $&const.bit1 * $&const.high
+  alter VT0 dc = $&const.bit0 * $&const.high
+  op
+  let const.current[const.code] = i(vi2)
+  let const.code = const.code + 1
+end
+setplot const
+
+* Summary
+let ratio = current[1,31] / current[0,30]
+let i2_code0_ua = current[0]*1e6
+let i2_code12_ua = current[12]*1e6
+let i2_code31_ua = current[31]*1e6
+let step_max = vecmax(ratio)
+let step_min = vecmin(ratio)
+let monotonic = step_min gt 1
+echo "i2_code0_ua = $&i2_code0_ua"
+echo "i2_code12_ua = $&i2_code12_ua"
+echo "i2_code31_ua = $&i2_code31_ua"
+echo "step_max = $&step_max"
+echo "step_min = $&step_min"
+echo "monotonic = $&monotonic"
+.endc
+.end

@@ -1,0 +1,134 @@
+M-SSDA output tier bench
+* ==============================================================================
+* tier_out.sp    Output-tier bias point and 10 GHz figures
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, reference and bias blocks
+* ------------------------------------------------------------------------------
+
+VDD     VDDS    0       {vdd}
+LGRID   VDDS    GRID    0.2n
+RGRID   GRID    VCC     0.1
+
+* The reference is removed at the end to show the blocks with IREF absent
+.param iref_on = 1
+BREF    IREF    0       I = iref_on*100u*(temper + 273.15)/300.15
+RREF    IREF    0       {iref_on > 0.5 ? 1meg : 1t}
+
+XBIAS   IREF    I2      VB1     VB2     VGP     VCC     0       mssda_bias
+XDIV    VCAS1   VCAS2   VCC     0       mssda_divider
+
+* Trim pins through 1 kohm, code 12 unless the control block moves it
+.param code = 12
+VT4     T4      0       {vdd*floor(code/16)}
+VT3     T3      0       {vdd*(floor(code/8) - 2*floor(code/16))}
+VT2     T2      0       {vdd*(floor(code/4) - 2*floor(code/8))}
+VT1     T1      0       {vdd*(floor(code/2) - 2*floor(code/4))}
+VT0     T0      0       {vdd*(code - 2*floor(code/2))}
+RT4     T4      TRIM4   1k
+RT3     T3      TRIM3   1k
+RT2     T2      TRIM2   1k
+RT1     T1      TRIM1   1k
+RT0     T0      TRIM0   1k
+XDAC    TRIM4   TRIM3   TRIM2   TRIM1   TRIM0   VGP     I2      VCC     0       mssda_trim_dac
+
+* ------------------------------------------------------------------------------
+* Input, as in the macro
+* ------------------------------------------------------------------------------
+* The intermediate line with its two terminations, driven by a 50 ohm source
+* through 100 pF
+
+XRINTA  VCC     MIDA    0       rppd w=4u l=1.58u b=0
+XLMA    MIDA    INX     mssda_ind ind=0.66n
+XLMB    INX     MIDB    mssda_ind ind=0.66n
+XRINTB  MIDB    VCC     0       rppd w=4u l=1.58u b=0
+
+VSIG    SIG     0       dc 0 ac 1
+RSIG    SIG     SIGR    50
+CBLK1   SIGR    INX     100p
+VSIN    INX     IN      0
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+VSCAS   VCAS2   CAS     0
+XDUT    IN      OUT     CAS     VB2     0       mssda_tier_out
+VSOUT   OUT     OUTX    dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Load, as in the macro
+* ------------------------------------------------------------------------------
+* Rout to VCC, and the 50 ohm port through 100 pF with its bias choke
+
+XROUT   VCC     MIDO    0       rppd w=8u l=2.04u b=0
+XLO1    MIDO    OUTX    mssda_ind ind=0.05n
+XLO2    OUTX    RFOUT   mssda_ind ind=0.07n
+LCHOKE  VCC     RFOUT   1u
+CBLK2   RFOUT   LOAD    100p
+RLOAD   LOAD    0       50
+
+* Bleed replica, so that Ic2 is read without probing devices
+BREP    REP     0       V = v(xdut.mid)
+XREP    REP     0       0       rppd w=0.5u l=19u b=0
+
+.control
+
+* Operating point at codes 0 and 31
+alterparam code = 0
+reset
+op
+let ic2_code0_ma = 1000*(i(VSCAS) + i(BREP) - i(VSOUT))
+print ic2_code0_ma
+destroy all
+alterparam code = 31
+reset
+op
+let ic2_code31_ma = 1000*(i(VSCAS) + i(BREP) - i(VSOUT))
+print ic2_code31_ma
+destroy all
+
+* Operating point at code 12
+alterparam code = 12
+reset
+op
+let ic2_ma = 1000*(i(VSCAS) + i(BREP) - i(VSOUT))
+let ic_q4_ma = -1000*i(VSOUT)
+let vce_q3_v = v(xdut.mid)
+let vce_q4_v = v(OUT) - v(xdut.mid)
+let vcas_v = v(CAS)
+let vbase_v = v(xdut.b3)
+print ic2_ma ic_q4_ma vce_q3_v vce_q4_v vcas_v vbase_v
+destroy all
+
+* Input side at 10 GHz, through Cc
+ac lin 1 10e9 10e9
+let yin = i(VSIN)/v(IN)
+let cin_ff = 1e15*imag(yin)/(2*pi*10e9)
+let gin_ms = 1000*real(yin)
+let gm_ms = 1000*mag(i(VSOUT)/v(IN))
+print cin_ff gin_ms gm_ms
+destroy all
+
+* Output side at 10 GHz, driven from the load
+alter @VSIG[acmag] = 0
+alter @VSOUT[acmag] = 1
+ac lin 1 10e9 10e9
+let yout = -i(VSOUT)/v(OUT)
+let cout_ff = 1e15*imag(yout)/(2*pi*10e9)
+let gout_us = 1e6*real(yout)
+print cout_ff gout_us
+destroy all
+
+* IREF absent, so that Q3 is off and its collector hangs from the bleed
+alterparam iref_on = 0
+reset
+op
+let vce_q3_noref_v = v(xdut.mid)
+let vce_q4_noref_v = v(OUT) - v(xdut.mid)
+print vce_q3_noref_v vce_q4_noref_v
+
+.endc
+
+.end

@@ -1,0 +1,117 @@
+.. ============================================================================
+.. design_review.rst    Design review findings and their tests
+.. ============================================================================
+
+========================
+M-SSDA design review
+========================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. They worked concrete cases by hand from the kit's
+model cards, at the worst corner with real loads, and reported only faults that
+they could show with a failing case. A second reading of the plan added cases
+S1 and S2. Each accepted finding, its fix and the test or run that covers it
+are given in the following table. Benches and rows are named as in
+``signoff/mssda.toml`` and the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every line was a T section with L = R²C. The intermediate node peaks
+       +3.3 dB at ωRC = 1.7, and the input and output nodes add +1.8 and
+       +0.9 dB, so S21 at 25 GHz sat 3.5 to 4.5 dB above its 10 GHz value at
+       tt and about 7.8 dB above it at fast.
+     - Blocks s21_flatness
+     - The product of the three line transfers is budgeted. The intermediate
+       line keeps L = Rint²C, and the input and output lines are scaled below
+       R²C so that their roll-off offsets the peak.
+     - Bench ``lines`` at tt, fast_cold and slow_hot; row s21_flatness at every
+       corner
+   * - R2
+     - The input section (100 ohm, 100 fF, 1.0 nH) sits at cut-off at 32 GHz,
+       so S11 crosses -7 dB at 30 GHz. S22 reaches -6.8 dB with 165 fF on the
+       output node.
+     - Blocks s11
+     - The input node is held to 85 fF with Cpk and the output node to 140 fF,
+       with a short source-side input inductor.
+     - Rows s11 and s22 at slow and fast_cold
+   * - R3
+     - The noise budget left out the two intermediate terminations and used DC
+       shares of the input termination, and Gm1 = 50 mS needed about five
+       emitters with 25 ohm of rb + re. F came to 5.8 to 6.2 dB at slow_hot.
+     - May block noise_figure
+     - Q1 has 8 emitters at 3.0 mA, Rint is 120 ohm, tier 1 carries the gain
+       and tier 2 runs below unity gain. Noise is budgeted as F(f) from
+       .noise.
+     - Row noise_figure at slow_hot and fast; contributor listing at 10 GHz in
+       the design notes
+   * - R4
+     - With real gm/(1 + gm re), the line rise at 10 GHz and the Cc divider,
+       gain sat 4 dB off the budget and the trim range about code 16 reached
+       only -3.0/+1.6 dB.
+     - Blocks trim rows
+     - Tier 2 takes the gain correction, and 13 dB falls near code 12, the
+       logarithmic centre of 24 to 55 units.
+     - Bench ``trim``, figures untrimmed_db and code at tt, slow, fast and on
+       20 samples
+   * - R5
+     - One RF and one reference instance per tier vary 14 % in ratio, because
+       the kit draws one area deviation per npn13G2 instance, so a seed of 20
+       can fall outside the trim reach.
+     - Blocks trim_mismatch
+     - Every emitter of Q1, Q3, Qr1 and Qr2 and every DAC unit is a separate
+       instance.
+     - Rows trim_mismatch and untrimmed_mismatch on 20 samples
+   * - R6
+     - The trim had no defined result at the range ends. A part 2.4 dB low
+       predicts code 39, identical files give a slope of zero, and a slope of
+       0.02 dB predicts a code near 8e5.
+     - A bad part passes
+     - The prediction is clamped to 0 to 31 and only neighbours in range are
+       measured. A slope at or below zero or below 1 dB per neper is rejected,
+       and a best error above 0.5 dB fails the part.
+     - ``tests/test_trim.py``
+   * - R7
+     - 1 uF bench blocks charge over milliseconds, so the supply reading was
+       100 mW at 20 us and 11 mW at 1 ms with tier 1 still off.
+     - Blocks supply_power as benched
+     - 100 pF blocks, and a reading only once the supply current changes by
+       less than 0.1 % over 1 us. The bench prints the settling time, Ic1 and
+       the peak Vce of the ramp.
+     - Bench ``power`` at tt
+   * - R8
+     - With 0.1 nH of route to a bypass at the divider, the CB emitter
+       resistance turns negative from 64 to 76 GHz, so \|S22\| can exceed 1.
+       Extraction has no inductance, so an ideal route would pass.
+     - Blocks rollett_k at fast_cold
+     - A damped cap_cmim bypass at each CB base inside its tier cell, and
+       0.1 nH of estimated route inductance on every bias feed of the top
+       level.
+     - Rows rollett_k and rollett_delta; route sweep 0 to 0.2 nH at fast_cold
+       in the design notes
+   * - S1
+     - Every row is judged on the schematic in a configuration of kind models.
+       20 fF more on the intermediate node than budgeted drops the 32 GHz
+       response by about 2 dB, which the schematic rows cannot see.
+     - Blocks sign-off on the extracted core
+     - The drawn core (tier_in, tier_out, bias) is to be simulated extracted
+       in the top level, and the amp, trim, stab and vce rows judged on it.
+     - Not built yet, listed in ``signoff/pending``
+   * - S2
+     - At 2.625 V with IREF absent the divider still holds VCAS near 0.8 VCC,
+       while Q1 and Q3 are off. The cascode midpoint floats to VCAS minus a
+       low-current Vbe, so the CE device sees about 1.6 V.
+     - Breaks the 1.5 V Vce rule
+     - A bleed rppd from each cascode midpoint to VSS holds every Vce below
+       1.5 V with no reference current.
+     - Bench ``vce``, figure vce_noref_v, own row vce_without_reference

@@ -1,0 +1,160 @@
+# ==============================================================================
+# simulate.py    ngspice decks of the macro under a sign-off header
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FAILURE = re.compile(
+    r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|"
+    r"could not find|unknown subckt|no such vector",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Workspace:
+    """One sign-off run folder, its process and mismatch header and its cells.
+
+    The header's temperature and supply lines are dropped, so that each deck
+    can set its own while keeping the corner's models and the sample's seed.
+    """
+
+    def __init__(self, folder, header, netlist, limit_seconds=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist = Path(netlist)
+        self.header = self._process_lines(Path(header))
+        self.limit_seconds = limit_seconds
+        self.count = 0
+        self._write_spiceinit()
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"])
+
+    @staticmethod
+    def _process_lines(path):
+        if not path.is_file():
+            raise SimulationError(f"no header {path}")
+        kept = []
+        for line in path.read_text().splitlines():
+            word = line.strip().lower()
+            if word.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", word):
+                continue
+            kept.append(line)
+        if not any(line.lower().startswith(".lib") for line in kept):
+            raise SimulationError(f"header {path} loads no model library")
+        return "\n".join(kept)
+
+    def _write_spiceinit(self):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        for name in OSDI:
+            if not (kit / name).is_file():
+                raise SimulationError(f"kit OSDI model {kit / name} is missing")
+            lines.append(f"osdi {kit / name}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # --------------------------------------------------------------------------
+    # Decks
+    # --------------------------------------------------------------------------
+
+    def deck(self, name, control, code, temp, vdd, tone=0.0, ramp=0.0):
+        includes = [self.netlist, ROOT / "netlist/mssda.spice"]
+        if "mssda_inductor" not in self.header:
+            includes.insert(0, ROOT / "models/mssda_inductor.spice")
+        text = [
+            f"mssda {name}",
+            self.header,
+            f".temp {temp:g}",
+            f".param vdd={vdd:g}",
+            *[f".include {path}" for path in includes],
+            f".param code={int(code)} tone={tone:g} ramp={ramp:g} reference=1",
+            f".include {ROOT / 'benches/testbench.spice'}",
+            ".control",
+            control.strip(),
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(text) + "\n")
+        return path
+
+    def run(self, deck, outputs):
+        log = deck.with_suffix(".log")
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    capture_output=True, text=True,
+                                    timeout=self.limit_seconds)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not installed") from error
+        log.write_text(result.stdout + result.stderr)
+        self.count += 1
+        text = log.read_text()
+        found = FAILURE.search(text)
+        if result.returncode != 0 or found:
+            reason = found.group(0) if found else f"exit {result.returncode}"
+            raise SimulationError(f"{deck.name}: {reason}; see {log}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise SimulationError(f"{deck.name} wrote no {output}; see {log}")
+        return log
+
+    # --------------------------------------------------------------------------
+    # Analyses
+    # --------------------------------------------------------------------------
+
+    def sparameters(self, name, code, temp, vdd, start, stop, points):
+        output = f"{name}.s2p"
+        control = f"""
+sp lin {points} {start:g} {stop:g} 0
+let Rbase = 50
+wrs2p {output}
+"""
+        self.run(self.deck(name, control, code, temp, vdd), [output])
+        return self.folder / output
+
+    def full(self, name, code, temp, vdd, tone_emf=2e-3):
+        """S-parameters 1 to 40 GHz, .noise 2 to 30 GHz and a 10 GHz tone."""
+        control = f"""
+sp lin 391 1e9 40e9 0
+let Rbase = 50
+wrs2p {name}.s2p
+noise v(port2) Vport1 lin 57 2e9 30e9
+setplot noise1
+wrdata {name}.noise inoise_spectrum
+tran 0.5p 3n
+linearize v(port2)
+wrdata {name}.tone v(port2)
+"""
+        outputs = [f"{name}.s2p", f"{name}.noise", f"{name}.tone"]
+        self.run(self.deck(name, control, code, temp, vdd, tone=tone_emf), outputs)
+        return [self.folder / output for output in outputs]
+
+
+def read_columns(path, columns=2):
+    """Two-column wrdata output: the scale and one vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] < columns:
+        raise SimulationError(f"{path} holds too little data")
+    return data[:, 0], data[:, 1]
