@@ -88,7 +88,7 @@ are given in the following table. Benches and rows are named as in
      - 100 pF blocks, and a reading only once the supply current changes by
        less than 0.1 % over 1 us. The bench prints the settling time, Ic1 and
        the peak Vce of the ramp.
-     - Bench ``power`` at tt
+     - Bench ``power`` at tt, own row ic1_settled
    * - R8
      - With 0.1 nH of route to a bypass at the divider, the CB emitter
        resistance turns negative from 64 to 76 GHz, so \|S22\| can exceed 1.
@@ -114,4 +114,6 @@ are given in the following table. Benches and rows are named as in
      - Breaks the 1.5 V Vce rule
      - A bleed rppd from each cascode midpoint to VSS holds every Vce below
        1.5 V with no reference current.
-     - Bench ``vce``, figure vce_noref_v, own row vce_without_reference
+     - Own rows vce_without_reference (bench ``vce``, reference off) and
+       vce_power_up (bench ``power``, reference starting after the supply),
+       both at 2.625 V at every corner

@@ -30,7 +30,39 @@ VCC  -> [divider] -> VCAS1, VCAS2
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+the `signoff run signoff/mssda.toml` that `.ci/run` made on a clean clone of
+commit 772a3e5. The trimmed rows are taken at the code that the production
+trim chose at 27 C and 2.5 V under each corner's process. The results at tt
+and at the worst corner are given in the following table.
+
+| Row | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| Gain of a 10 GHz tone in transient (dB) | at least 12 | 13.00 | 12.64 | slow_hot | met |
+| Mean S21, 1 to 32 GHz (dB) | at least 12 | 13.02 | 11.68 | slow_hot | open |
+| S21 from its 10 GHz value, 1 to 32 GHz (dB) | at most 3 | 0.98 | 3.87 | slow_hot | open |
+| Noise figure, mean of F over 2 to 30 GHz (dB) | at most 6 | 4.66 | 5.55 | slow_hot | met |
+| Largest S11, 1 to 32 GHz (dB) | at most -7 | -8.88 | -8.21 | slow | met |
+| Largest S22, 1 to 32 GHz (dB) | at most -7 | -11.11 | -10.11 | slow_hot | met |
+| Least Rollett K, 0.1 to 100 GHz, codes 0 to 31 | above 1 | 96.9 | 81.2 | fast_cold | met |
+| Largest \|Delta\|, 0.1 to 100 GHz, codes 0 to 31 | below 1 | 0.19 | 0.22 | fast_cold | met |
+| S21 at 10 GHz from 13 dB after trim, process (dB) | at most 0.5 | 0.02 | 0.09 | slow | met |
+| S21 at 10 GHz from 13 dB after trim, 20 samples (dB) | at most 0.5 | | 0.10 | tt, sample 8 | met |
+| S21 at 10 GHz from 13 dB, code held over V and T (dB) | at most 0.8 | 0.29 | 0.37 | slow, 85 C, 2.375 V | met |
+| S21 at 10 GHz before trim, process (dB) | printed | 12.98 | 12.71 to 13.02 | tt, slow, fast | |
+| S21 at 10 GHz before trim, 20 samples (dB) | printed | | 11.17 to 13.99 | tt | |
+| Supply power at code 31 (mW) | at most 60 | 16.89 | | tt | met |
+| Largest Vce at 2.625 V, settled (V) | at most 1.5 | 1.37 | 1.40 | slow | met |
+| Largest Vce at 2.625 V, reference off (V) | at most 1.5 | 1.35 | 1.39 | fast | met |
+| Largest Vce at 2.625 V over power-up (V) | at most 1.5 | 1.37 | 1.41 | slow | met |
+| Group-delay variation, 2 to 30 GHz (ps), stretch | at most 10 | 3.67 | 7.30 | fast_cold | met |
+| Noise figure (dB), stretch | at most 5 | 4.66 | 5.55 | slow_hot | missed |
+| Model S21 at 10 GHz against the transistors (dB) | at most 0.5 | | | | not built |
+
+The two open rows fail at the slow corners, where the ten emitters of Q3
+load the intermediate line. They, and every part of the specification not
+built yet, stand in `signoff/pending`. The design notes give the attempts
+made so far.
 
 ## 2 Ports
 
