@@ -29,12 +29,11 @@ class Workspace:
     can set its own while keeping the corner's models and the sample's seed.
     """
 
-    def __init__(self, folder, header, netlist, limit_seconds=None):
+    def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = Path(netlist)
         self.header = self._process_lines(Path(header))
-        self.limit_seconds = limit_seconds
         self.count = 0
         self._write_spiceinit()
 
@@ -101,8 +100,7 @@ class Workspace:
             (self.folder / output).unlink(missing_ok=True)
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    capture_output=True, text=True,
-                                    timeout=self.limit_seconds)
+                                    capture_output=True, text=True)
         except FileNotFoundError as error:
             raise SimulationError("ngspice is not installed") from error
         log.write_text(result.stdout + result.stderr)
