@@ -8,7 +8,11 @@ M-SSDA design notes
 
 These notes keep each failure met while the first cut was designed, with its
 cause and fix, and the records that the design review asked for. Every figure
-comes from a schematic simulation unless it says otherwise.
+comes from a schematic simulation. A figure that names a bench comes from
+``signoff sim signoff/mssda.toml`` on that bench. A figure that names none
+comes from a scratch ngspice run of the schematic with the kit's corner
+libraries, made while the block was designed. Those scratch decks are not
+kept.
 
 1. Tiers and lines
 ==================
@@ -150,6 +154,25 @@ The gain at code 12 recomputed from the table gm values is 12.58 dB, not the
 plan's 13.0 dB, and the trim reach about code 12 is -3.22/+3.23 dB rather
 than +/-3.6 dB, because re flattens gm against current (``python3 -m
 mssda.sizing``).
+
+3.6 Supply current that never settled
+-------------------------------------
+The first power post step reported that the supply current never settled,
+although it was flat from 2.5 us. Samples within 1 us of the end, which have
+no later sample to compare with, were counted as changing. Only samples with
+a partner 1 us later are now judged (``tests/test_post.py``).
+
+3.7 Operating point with the reference off
+------------------------------------------
+The power bench's operating point gave 1.66 mW, because the bench reference
+starts one ramp time after t = 0 and an operating point is taken at t = 0.
+The deck now sets ramp to 0 for the operating point and back for the
+transient, and the two readings agree (16.89 mW at tt, bench ``power``).
+
+3.8 Touchstone output of ngspice
+--------------------------------
+``wrs2p`` stops with "No Rbase vector given" unless a vector Rbase holds the
+reference impedance, so every deck sets ``let Rbase = 50`` before it.
 
 4. Records
 ==========
