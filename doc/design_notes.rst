@@ -210,8 +210,9 @@ following table, from ``signoff sim signoff/mssda.toml noise_listing
 About 0.21 of the Q1 share is the thermal noise of the VBIC parasitic base
 resistance RBP. ngspice 45 evaluates that source between the emitter nodes
 (read in its ``vbicnoise.c``), where it does not belong, so every noise figure
-of the macro is pessimistic by roughly 0.3 dB. The simulator cannot be
-changed here, so the item stands in ``signoff/pending``.
+of the macro is pessimistic by roughly 0.3 dB. The simulator is not changed
+here, and no row fails because of it, so this is a caveat of every noise
+figure rather than an open item.
 
 4.2 Thermal noise of rppd
 -------------------------

@@ -11,7 +11,6 @@ from mssda.simulate import SimulationError, Workspace, read_columns
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
-TARGET_DB = 13.0
 CENTRE_CODE = 12
 TONE_EMF = 2e-3
 
@@ -90,7 +89,7 @@ def trim_bench(workspace):
           f"{temp:g} C and {vdd:g} V, {workspace.count} ngspice runs")
     print_figure("code", result.code)
     print_figure("err_db", abs(result.error_db))
-    print_figure("held_err_db", abs(held - TARGET_DB))
+    print_figure("held_err_db", abs(held - trim.TARGET_DB))
     print_figure("untrimmed_db", untrimmed)
 
 

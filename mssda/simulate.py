@@ -129,7 +129,7 @@ wrs2p {output}
         self.run(self.deck(name, control, code, temp, vdd), [output])
         return self.folder / output
 
-    def full(self, name, code, temp, vdd, tone_emf=2e-3):
+    def full(self, name, code, temp, vdd, tone_emf):
         """S-parameters 1 to 40 GHz, .noise 2 to 30 GHz and a 10 GHz tone."""
         control = f"""
 sp lin 391 1e9 40e9 0
