@@ -1,9 +1,10 @@
 mssda collector-emitter voltages, settled
 * ==============================================================================
-* vce.sp    Largest npn13G2 Vce, biased and with no reference
+* vce.sp    npn13G2 voltages and currents against the card, settled
 * ==============================================================================
 * Each case starts from a supply ramp and is read at 6 us, once settled. With
 * reference = 0 the chip reference stays off and only its 1 Mohm remains.
+* Cases 0 and 1 (codes 0 and 31) are biased and give the card figures.
 
 .param code = 0
 .param tone = 0
@@ -13,6 +14,25 @@ mssda collector-emitter voltages, settled
 .include benches/testbench.spice
 
 .control
+
+* ------------------------------------------------------------------------------
+* Device list, to be edited when the tiers or references are resized
+* ------------------------------------------------------------------------------
+* Emitter counts (instances times Nx) of the RF devices, and the reference
+* instances, each an Nx=1 npn13G2, read by name on the schematic.
+
+set emitters_q1 = 8
+set emitters_q2 = 2
+set emitters_q3 = 10
+set emitters_q4 = 1
+set emitters_qd = 1
+set qr1 = ( xqr101 xqr102 xqr103 xqr104 )
+set qr2 = ( xqr201 xqr202 xqr203 xqr204 )
+
+* ------------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------------
+
 let case = 0
 while case < 3
   if case = 0
@@ -27,9 +47,9 @@ while case < 3
   end
   reset
   tran 5n 6u 0 5n
-
-  * Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider diode
   let last = length(time) - 1
+
+  * Vce of Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider diode
   let q1 = v(xdut.xtier1.mid)[last]
   let q2 = v(xdut.out1)[last] - q1
   let q3 = v(xdut.xtier2.mid)[last]
@@ -48,11 +68,78 @@ while case < 3
   if case = 2
     set worst2 = "$&largest"
   end
+
+  if case < 2
+    * Vbe
+    let be1 = v(xdut.in1)[last]
+    let be2 = v(xdut.vcas1)[last] - q1
+    let be3 = v(xdut.xtier2.b3)[last]
+    let be4 = v(xdut.vcas2)[last] - q3
+    let ber1 = v(xdut.xbias.br1)[last]
+    let ber2 = v(xdut.xbias.br2)[last]
+    let bed = qd
+
+    * Vcb of the four RF devices
+    let cb1 = q1 - be1
+    let cb2 = q2 - be2
+    let cb3 = q3 - be3
+    let cb4 = q4 - be4
+
+    * Collector currents from the line and route branches. Q1 and Q3 carry
+    * their cascode's emitter current less the midpoint bleed.
+    let ic2 = i(l.xdut.xlma.l1)[last] - i(l.xdut.xlmb.l1)[last]
+    let ic4 = i(l.xdut.xlo1.l1)[last] - i(l.xdut.xlo2.l1)[last]
+    let ic1 = ic2 + i(l.xdut.lrvc1)[last] + @n.xdut.xtier1.xrbl.nr1[ibody]
+    let ic3 = ic4 + i(l.xdut.lrvc2)[last] + @n.xdut.xtier2.xrbl.nr1[ibody]
+
+    * Current an emitter, mA
+    let ie1 = 1000 * ic1 / $emitters_q1
+    let ie2 = 1000 * ic2 / $emitters_q2
+    let ie3 = 1000 * ic3 / $emitters_q3
+    let ie4 = 1000 * ic4 / $emitters_q4
+    let ied = 1000 * @q.xdut.xdiv.xqd.qnpn13g2[ic] / $emitters_qd
+    let ier1 = 0
+    foreach unit $qr1
+      let ier1 = max(ier1, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
+    end
+    let ier2 = 0
+    foreach unit $qr2
+      let ier2 = max(ier2, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
+    end
+
+    echo "case $&case Vbe: Q1 $&be1 Q2 $&be2 Q3 $&be3 Q4 $&be4 Qr1 $&ber1 Qr2 $&ber2 QD $&bed"
+    echo "case $&case Vcb: Q1 $&cb1 Q2 $&cb2 Q3 $&cb3 Q4 $&cb4"
+    echo "case $&case mA an emitter: Q1 $&ie1 Q2 $&ie2 Q3 $&ie3 Q4 $&ie4 Qr1 $&ier1 Qr2 $&ier2 QD $&ied"
+
+    * Extremes over both biased cases
+    let least_vcb = min(min(cb1, cb2), min(cb3, cb4))
+    let least_vbe = min(min(min(be1, be2), min(be3, be4)), min(min(ber1, ber2), bed))
+    let most_vbe = max(max(max(be1, be2), max(be3, be4)), max(max(ber1, ber2), bed))
+    let least_vce = min(min(min(q1, q2), min(q3, q4)), min(min(qr1, qr2), qd))
+    let most_ic = max(max(max(ie1, ie2), max(ie3, ie4)), max(max(ier1, ier2), ied))
+    if case = 1
+      let least_vcb = min(least_vcb, $vcb_low)
+      let least_vbe = min(least_vbe, $vbe_low)
+      let most_vbe = max(most_vbe, $vbe_high)
+      let least_vce = min(least_vce, $vce_low)
+      let most_ic = max(most_ic, $ic_high)
+    end
+    set vcb_low = "$&least_vcb"
+    set vbe_low = "$&least_vbe"
+    set vbe_high = "$&most_vbe"
+    set vce_low = "$&least_vce"
+    set ic_high = "$&most_ic"
+  end
   let case = case + 1
 end
 
 let biased = max($worst0, $worst1)
 echo "vce_max_v = $&biased"
 echo "vce_noref_v = $worst2"
+echo "vcb_min_v = $vcb_low"
+echo "vbe_min_v = $vbe_low"
+echo "vbe_max_v = $vbe_high"
+echo "vce_min_v = $vce_low"
+echo "ic_emitter_max_ma = $ic_high"
 .endc
 .end
