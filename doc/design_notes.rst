@@ -229,3 +229,326 @@ signoff/mssda.toml route_sweep --corner fast_cold`` (schematic, run once
 outside CI). The least Rollett K falls from 92.2 with no route to 81.2 at
 0.1 nH and 70.9 at 0.2 nH, always at code 31 between 3.6 and 8 GHz, and the
 largest \|Delta\| stays at 0.22.
+
+6. Device checks and line-node budget
+=====================================
+
+Own rows on bench ``vce`` hold every npn13G2 of the macro inside its model
+card and every cascode device above a collector-base margin. Bench
+``emitters`` holds the parallel emitters of Q1 and Q3 to an even share of
+current, and bench ``line_nodes`` splits the capacitance of the three line
+nodes by device and wire. Every figure in this section is from the schematic.
+
+6.1 Card range and cascode headroom
+-----------------------------------
+Bench ``vce`` reads every device at codes 0 and 31 once the supply ramp has
+settled. Voltages are node voltages. The currents of Q2 and Q4 are taken from
+the line and route inductor branches, and those of Q1 and Q3 from their
+cascode's emitter current less the body current of the midpoint bleed. The
+references and the divider diode are read by instance. The card of npn13G2
+is valid for Ic below 3 mA an emitter, Vbe from 0.65 to 0.96 V and Vce from
+0.4 to 2.0 V. Rows card_ic, card_vbe_max, card_vbe_min and card_vce_min hold
+these bounds at every corner (G2), and row vcb_min holds the collector-base
+voltage of Q1 to Q4 at 0.1 V or more at slow and slow_hot (G1).
+
+The worst figure of codes 0 and 31 at each corner's own supply is given in
+the following table, from ``signoff sim signoff/mssda.toml vce --corner C``
+at each corner C. The device that sets it is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least Vcb (V)
+     - Largest Ic an emitter (mA)
+     - Largest Vbe (V)
+     - Least Vbe (V)
+     - Least Vce (V)
+   * - tt, 2.5 V
+     - 0.250 (Q1)
+     - 1.557 (Q2)
+     - 0.899 (Q2)
+     - 0.771 (Qr2)
+     - 0.772 (Qr2)
+   * - slow, 2.375 V
+     - 0.093 (Q1)
+     - 1.290 (Q2)
+     - 0.940 (Q2)
+     - 0.822 (Qr2)
+     - 0.823 (Qr2)
+   * - fast, 2.625 V
+     - 0.351 (Q2)
+     - 1.903 (Q2)
+     - 0.849 (Q2)
+     - 0.707 (Qr2)
+     - 0.708 (Qr2)
+   * - slow_hot, 2.375 V
+     - 0.168 (Q1)
+     - 1.793 (Q2)
+     - 0.890 (Q2)
+     - 0.724 (Qr2)
+     - 0.728 (Qr2)
+   * - fast_cold, 2.625 V
+     - 0.319 (Q1)
+     - 1.361 (Q2)
+     - 0.908 (Q2)
+     - 0.809 (Qr2)
+     - 0.810 (Qr2)
+
+Vbe is the terminal voltage, as in the card's forward Gummel measurement. It
+includes the drop on the emitter and base resistances, which put the
+terminal Vbe of Q2 60 mV above the junction voltage that ngspice reports for
+it (scratch run at slow_hot and 2.625 V). Q2 carries the largest current an
+emitter at every corner, and at slow its Vbe lies 20 mV under the card's
+bound.
+
+6.2 Q1 collector-base voltage at slow
+-------------------------------------
+At slow and code 31, Q1 has 0.093 V between collector and base, against
+0.1 V (bench ``vce``). At -20 C Q2 needs 0.940 V of Vbe at 1.29 mA an emitter
+and Q1 needs 0.876 V, while VCAS1 sits at 1.909 V. The divider tap follows the
+diode's Vbe at 0.24 mA rather than that of Q2, so the margin shrinks in the
+cold. The fix belongs to the tier resizing, which gives Q2 four emitters for a
+lower Vbe and re-splits VCAS1 (G1). Until then the row stands in
+``signoff/pending``.
+
+6.3 Emitter sharing
+-------------------
+The kit draws the area of each npn13G2 instance with a sigma of 10 %, and
+ngspice scales the instance's thermal resistance by 1/area along with its
+currents. Every emitter of Q1 or Q3 therefore settles at the same
+temperature, and the simulated ratio of the largest emitter current to the
+mean is the area ratio alone. In a scratch run at slow_hot and 2.625 V on one
+mismatch sample, a fourteen-fold thermal resistance on the Q1 emitters raised
+their rise from 6 K to 164 K, while the current ratios of three emitters
+moved only from 1.151 and 1.223 to 1.156 and 1.229. The simulated spread
+cannot show an emitter running away.
+
+In silicon the thermal resistance is set by the emitter's geometry, and an
+emitter that carries more current runs hotter. With the loop gain
+G = Rth P (dIc/dT)/Ic of one emitter at fixed Vbe, the excess of an emitter
+over the mean grows by 1/(1 - G). Bench ``emitters`` prints the simulated
+share and the share with this loop applied, 1 + (share - 1)/(1 - G), and the
+rows emitter_share_q1 and emitter_share_q3 hold the latter. G is measured in
+every run by two copies of one emitter, driven at its own base and collector
+voltages, with the card's Rth scaled by 0.95 and 1.05 and no area draw.
+d(ln Ic)/d(scale) at a scale of 1 is G/(1 - G).
+
+The largest emitter power, its rise and G at code 31, where Q3 carries most,
+are given in the following table (``signoff sim signoff/mssda.toml emitters
+--corner C`` at each corner C, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q1 power (mW)
+     - Q1 rise (K)
+     - Q1 G
+     - Q3 power (mW)
+     - Q3 rise (K)
+     - Q3 G
+   * - tt
+     - 0.408
+     - 4.63
+     - 0.098
+     - 0.137
+     - 1.55
+     - 0.048
+   * - slow
+     - 0.302
+     - 3.43
+     - 0.078
+     - 0.102
+     - 1.16
+     - 0.041
+   * - fast
+     - 0.554
+     - 6.29
+     - 0.121
+     - 0.185
+     - 2.10
+     - 0.057
+   * - slow_hot
+     - 0.427
+     - 4.85
+     - 0.079
+     - 0.146
+     - 1.65
+     - 0.041
+   * - fast_cold
+     - 0.381
+     - 4.33
+     - 0.118
+     - 0.127
+     - 1.44
+     - 0.056
+
+Both devices dissipate most at fast (ff, 85 C, 2.625 V), so the two rows run
+their 20 mismatch samples there. The card gives an Nx=1 npn13G2 an Rth of
+3.26 K/mW x 4^0.9 = 11.35 K/mW, which with 0.554 mW makes the 6.29 K rise of
+a Q1 emitter. G = 0.121 then means that Ic rises by 1.9 %/K at fixed Vbe. In
+Q3 it rises by 2.7 %/K, because its lower current leaves less degeneration by
+the emitter resistance.
+
+The limit of 1.6 is set from the area draw and G. Over 20 samples the largest
+share from the area draw alone has a median of 1.25 and a 99th percentile of
+1.36 for 8 emitters, and 1.26 and 1.37 for 10 (scratch calculation, 50,000
+sets of 20 Gaussian draws). The limit passes that 99th-percentile draw for G
+up to 0.38, which covers the loop gain near 0.3 that the review of the
+revised direction estimated for Q1 at higher current. On the present samples,
+whose area shares reach 1.259 in Q1 and 1.282 in Q3, the rows fail once G
+exceeds 0.57 and 0.53, about half the loop gain of 1 at which an emitter
+runs away.
+
+The 20 samples at fast are summarized in the following table, from
+``signoff sim signoff/mssda.toml emitters --corner fast --samples 20``. Both
+rows are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Simulated share
+     - G
+     - Share with the loop
+     - Worst sample
+   * - Q1
+     - 1.085 to 1.259
+     - 0.112 to 0.125
+     - 1.097 to 1.294
+     - 8
+   * - Q3
+     - 1.047 to 1.282
+     - 0.053 to 0.060
+     - 1.050 to 1.300
+     - 15
+
+6.4 Line-node budget
+--------------------
+Bench ``line_nodes``, a design bench with no row, measures each line pin of
+a tier cell on a copy of the cell at code 12 and 10 GHz. Every pin of a copy follows the macro's node
+through a VCVS, so the copy sits at the macro's operating point. The pin
+under test also follows the node's AC voltage and is read through a 0 V
+source, while every other pin is held at its DC value and grounded at
+10 GHz. Im(Y)/omega of the pin, less the named wire and MIM capacitors of the
+cell, is the device's share. Capacitor values are read from the elements, so
+a resizing needs no edit of the bench.
+
+The capacitance of each line node of the first cut is given in the following
+table, in fF, from ``signoff sim signoff/mssda.toml line_nodes --corner C``
+at tt, slow_hot and fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Contribution
+     - tt
+     - slow_hot
+     - fast_cold
+   * - IN1
+     - Q1, eight emitters
+     - 81.8
+     - 94.3
+     - 70.4
+   * -
+     - Cpk
+     - 9.8
+     - 10.7
+     - 8.8
+   * -
+     - Wire in the input tier
+     - 3.0
+     - 3.0
+     - 3.0
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 102.6
+     - 116.0
+     - 90.2
+   * - OUT1
+     - Q2 collector
+     - 5.4
+     - 6.1
+     - 4.8
+   * -
+     - Q3 through Cc, with RB2 and its wire
+     - 79.3
+     - 90.9
+     - 67.9
+   * -
+     - Cc bottom plate
+     - 8.3
+     - 8.3
+     - 8.3
+   * -
+     - Wire in the input tier
+     - 2.0
+     - 2.0
+     - 2.0
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 102.9
+     - 115.3
+     - 90.9
+   * - OUT2
+     - Q4 collector
+     - 2.8
+     - 3.2
+     - 2.5
+   * -
+     - Wire in the output tier
+     - 2.0
+     - 2.0
+     - 2.0
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 12.8
+     - 13.2
+     - 12.5
+
+At tt the pin totals agree with the tier benches, which load the cells
+differently (``signoff sim signoff/mssda.toml tier_in --corner tt`` and
+``tier_out``). The input tier gives 94.6 fF at its input against 94.9 fF and
+7.4 fF at its output against 7.5 fF, and the output tier 87.6 fF at its input
+against 87.6 fF and 4.8 fF at its output against 4.6 fF. Once the core is
+drawn, its wire estimates leave the cells and the extracted capacitance joins
+the pin totals, so the extraction is compared pin by pin.
+
+The bench ``vce`` reads the references by instance, and ``emitters`` reads
+every emitter of Q1 and Q3 by instance. An extraction renames parallel
+instances (X0, X1 and so on), so these lists and the named capacitors of
+``line_nodes`` must be mapped to the extracted names.
+
+6.5 Bench failures
+------------------
+The first ``line_nodes`` followed the AC voltage on every pin of a copy, and
+Q2 read -51 fF at OUT1 (scratch run at slow_hot and 2.625 V). The output
+current of the input tier carries the signal current of Q1, which the node
+capacitance must leave out. Every pin but the one under test is now fed
+through 1 H with 1 F to ground.
+
+A one-point ``ac`` analysis leaves scalar vectors in ngspice 45, which cannot
+be indexed, so the bench reads them whole.
+
+Device vectors named by ``save`` ahead of the case loop of ``vce`` were
+missing from the transient plots after ``reset``. The bench reads each
+instance's value once the transient has ended, which is that of its last
+point. In a scratch run these readings agreed with the branch currents to
+1e-7.
