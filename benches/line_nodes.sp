@@ -5,10 +5,11 @@ mssda line-node capacitance at 10 GHz, trim code 12
 * Each line pin of a tier cell is measured on a copy of the cell. Every pin of
 * a copy follows the macro's node through a VCVS, so the copy sits at the
 * macro's operating point. The pin under test also follows its AC voltage and
-* is read through a 0 V source; every other pin is fed through 1 H with 1 F to
-* ground, which holds it at its DC value and grounds it at 10 GHz. Im(Y)/omega
-* of the pin, less the cell's own wire and MIM capacitors, is the device's
-* share of the node capacitance.
+* is read through a 0 V source. Every other pin is fed through 1 H with 1 F to
+* ground, which holds it at its DC value and grounds it at 10 GHz, so that the
+* tier's signal current stays out of the reading. Im(Y)/omega of the pin, less
+* the cell's own wire and MIM capacitors, is the device's share of the node
+* capacitance.
 
 .param code = 12
 .param tone = 0
