@@ -41,7 +41,7 @@ XDAC   trim4 trim3 trim2 trim1 trim0 vgp i2 vcc 0  mssda_trim_dac
 XBIAS  iref i2 vb1 vb2 vgp vccb 0                  mssda_bias
 
 * ------------------------------------------------------------------------------
-* Tier-1 load, Rtin and 8 emitters
+* Tier-1 load, Rtin and 9 emitters
 * ------------------------------------------------------------------------------
 
 XRTIN  vb1    b1     0      rppd w=2u l=0.5u b=0
@@ -54,12 +54,13 @@ XQ105  c1  b1  0  0  npn13G2 Nx=1
 XQ106  c1  b1  0  0  npn13G2 Nx=1
 XQ107  c1  b1  0  0  npn13G2 Nx=1
 XQ108  c1  b1  0  0  npn13G2 Nx=1
+XQ109  c1  b1  0  0  npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Tier-2 load, RB2 and 10 emitters
 * ------------------------------------------------------------------------------
 
-XRB2   vb2    b2     0      rppd w=1u l=7.51u b=0
+XRB2   vb2    b2     0      rppd w=1u l=19.08u b=0
 VC2    c2     0      1.3
 XQ301  c2  b2  0  0  npn13G2 Nx=1
 XQ302  c2  b2  0  0  npn13G2 Nx=1

@@ -38,7 +38,7 @@ XDAC   trim4 trim3 trim2 trim1 trim0 vgp i2 vcc 0  mssda_trim_dac
 VI2    i2     i2b    0
 XBIAS  iref i2b vb1 vb2 vgp vcc 0                  mssda_bias
 
-XRB2   vb2    b2     0      rppd w=1u l=7.51u b=0
+XRB2   vb2    b2     0      rppd w=1u l=19.08u b=0
 VC2    c2     0      1.3
 XQ301  c2  b2  0  0  npn13G2 Nx=1
 XQ302  c2  b2  0  0  npn13G2 Nx=1

@@ -29,6 +29,7 @@ save v(vsupply) i(vsupply) v(xdut.xtier1.mid) v(xdut.out1) v(xdut.xtier2.mid)
 + @q.xdut.xtier1.xq1c.qnpn13g2[ic] @q.xdut.xtier1.xq1d.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1e.qnpn13g2[ic] @q.xdut.xtier1.xq1f.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1g.qnpn13g2[ic] @q.xdut.xtier1.xq1h.qnpn13g2[ic]
++ @q.xdut.xtier1.xq1i.qnpn13g2[ic]
 tran 2n 12u 0 2n
 linearize
 
@@ -38,6 +39,7 @@ let ic1 = @q.xdut.xtier1.xq1a.qnpn13g2[ic] + @q.xdut.xtier1.xq1b.qnpn13g2[ic]
 + + @q.xdut.xtier1.xq1c.qnpn13g2[ic] + @q.xdut.xtier1.xq1d.qnpn13g2[ic]
 + + @q.xdut.xtier1.xq1e.qnpn13g2[ic] + @q.xdut.xtier1.xq1f.qnpn13g2[ic]
 + + @q.xdut.xtier1.xq1g.qnpn13g2[ic] + @q.xdut.xtier1.xq1h.qnpn13g2[ic]
++ + @q.xdut.xtier1.xq1i.qnpn13g2[ic]
 
 * Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider diode
 let vq1 = v(xdut.xtier1.mid)

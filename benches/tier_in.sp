@@ -45,12 +45,12 @@ VSOUT   OUT     OUTX    dc 0 ac 0
 * The intermediate line with its two terminations, and the output tier at
 * code 12 behind it
 
-XRINTA  VCC     MIDA    0       rppd w=4u l=1.58u b=0
-XLMA    MIDA    OUTX    mssda_ind ind=0.66n
-XLMB    OUTX    MIDB    mssda_ind ind=0.66n
-XRINTB  MIDB    VCC     0       rppd w=4u l=1.58u b=0
+XRINTA  VCC     MIDA    0       rppd w=4u l=0.994u b=0
+XLMA    MIDA    OUTX    mssda_ind ind=0.27n
+XLMB    OUTX    MIDB    mssda_ind ind=0.27n
+XRINTB  MIDB    VCC     0       rppd w=4u l=0.994u b=0
 XLOAD   OUTX    OUT2    VCAS2   VB2     0       mssda_tier_out
-XROUT   VCC     OUT2    0       rppd w=8u l=2.04u b=0
+XROUT   VCC     OUT2    0       rppd w=8u l=2.471u b=0
 
 * Bleed replica, so that Ic1 is read without probing devices
 BREP    REP     0       V = v(xdut.mid)
@@ -66,7 +66,9 @@ let vce_q1_v = v(xdut.mid)
 let vce_q2_v = v(OUT) - v(xdut.mid)
 let vcas_v = v(CAS)
 let vbase_v = v(IN)
-print ic1_ma ic_q2_ma vce_q1_v vce_q2_v vcas_v vbase_v
+let vcb_q1_v = v(xdut.mid) - v(IN)
+let vcb_q2_v = v(OUT) - v(CAS)
+print ic1_ma ic_q2_ma vce_q1_v vce_q2_v vcas_v vbase_v vcb_q1_v vcb_q2_v
 destroy all
 
 * Input side at 10 GHz

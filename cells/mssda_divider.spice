@@ -5,16 +5,15 @@
 .subckt mssda_divider VCAS1 VCAS2 VCC VSS
 
 * ------------------------------------------------------------------------------
-* String, 0.3 mA
+* String, 0.87 mA
 * ------------------------------------------------------------------------------
-* The diode puts each tap at Vbe + k (VCC - Vbe), with k = 0.70 for VCAS1 and
-* 0.735 for VCAS2, so the taps follow the Vbe of the cascode devices over
-* temperature and HBT corner. At 0.3 mA a tap has about 1.2 kohm behind it,
-* so 12 uA of cascode base current (slow_hot) moves it by 15 mV.
+* The diode puts each tap at Vbe + k (VCC - Vbe), with k = 0.720 for VCAS1 and
+* 0.735 for VCAS2 (mssda.sizing). A tap has about 0.4 kohm behind it, so the
+* 40 uA base current of Q2 at slow_hot moves VCAS1 by about 17 mV.
 
-XRA    VCC    VCAS2  VSS    rppd w=2u l=11.24u b=0
-XRB    VCAS2  VCAS1  VSS    rppd w=2u l=1.36u b=0
-XRC    VCAS1  VD     VSS    rppd w=2u l=29.95u b=0
+XRA    VCC    VCAS2  VSS    rppd w=2u l=3.557u b=0
+XRB    VCAS2  VCAS1  VSS    rppd w=10u l=0.808u b=0
+XRC    VCAS1  VD     VSS    rppd w=2u l=10.138u b=0
 XQD    VD     VD     VSS    VSS  npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------

@@ -7,19 +7,19 @@
 * ------------------------------------------------------------------------------
 * Coupling and base bias
 * ------------------------------------------------------------------------------
-* Cc is 1.0 pF, against about 84 fF at the Q3 base, so the divider costs
-* 0.7 dB. Its bottom plate faces IN, where the intermediate line absorbs it.
-* RB2 is 2 kohm, and the Qr2 base resistor in the bias block is RB2 x 10/4.
 
-XCC     B3    IN                cap_cmim w=26u l=26u
-XRB2    VB    B3    VSS         rppd w=0.5u l=3.62u b=0
+* Cc 400 fF divides with the Q3 input, so the middle line sees about 75 fF
+* of tier 2 (mssda.sizing). Its bottom plate faces IN.
+XCC     B3    IN                cap_cmim w=16.28u l=16.28u
+
+* RB2 5 kohm, coupling corner near 65 MHz
+XRB2    VB    B3    VSS         rppd w=0.5u l=9.46u b=0
 
 * ------------------------------------------------------------------------------
 * Q3, common emitter
 * ------------------------------------------------------------------------------
-* 0.51 to 1.17 mA over the trim code, 0.077 mA an emitter at code 12: fT
-* 75 GHz, Cin 5.2 fF an emitter (npn13g2 table). Ten separate emitters
-* against the four of Qr2 average the kit's area draw.
+* 0.33 to 1.37 mA over the trim code (mssda.sizing). Ten separate emitters
+* against the ten of Qr2 average the kit's area draw.
 
 XQ3A    MID   B3    VSS   VSS   npn13G2 Nx=1
 XQ3B    MID   B3    VSS   VSS   npn13G2 Nx=1
@@ -35,35 +35,32 @@ XQ3J    MID   B3    VSS   VSS   npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Q4, common base
 * ------------------------------------------------------------------------------
-* 0.9 mA at code 12 with the bleed, fT 300 GHz (npn13g2 table). One emitter
-* keeps the output node near 25 fF.
 
+* One emitter keeps the output node small
 XQ4     OUT   VCAS  MID   VSS   npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Cascode base bypass
 * ------------------------------------------------------------------------------
-* As in the input tier: 0.6 pF against the route inductance, 20 ohm of damping
 
+* 0.6 pF behind 20 ohm of damping (design notes 1.4)
 XRBY    VCAS  BYP   VSS         rppd w=10u l=0.5u b=0
 XCBY    BYP   VSS               cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleed
 * ------------------------------------------------------------------------------
-* 9.9 kohm to VSS. With IREF absent at 2.625 V and 85 C the DAC is off, and
-* the midpoint would float to VCAS less a weak Vbe, 1.52 V across Q3. The
-* bleed holds it at 1.39 V (fast corner).
 
+* 9.9 kohm, holds Q3's Vce with the reference off (design notes 1.6)
 XRBL    MID   VSS   VSS         rppd w=0.5u l=19u b=0
 
 * ------------------------------------------------------------------------------
 * Estimated wiring
 * ------------------------------------------------------------------------------
 * Ideal capacitors, estimates until the cell is drawn. CWCC is the Cc bottom
-* plate over the substrate, Metal5 area and fringe of a 27.2 um square.
+* plate over the substrate, Metal5 area and fringe of a 17.5 um square.
 
-CWCC    IN    VSS   8.3f
+CWCC    IN    VSS   3.9f
 CWB3    B3    VSS   3f
 CWMID   MID   VSS   3f
 CWOUT   OUT   VSS   2f

@@ -1,5 +1,5 @@
 # ==============================================================================
-# sizing.py    First-cut sizes and currents of the M-SSDA blocks
+# sizing.py    Sizes and currents of the M-SSDA blocks
 # ==============================================================================
 
 import argparse
@@ -18,40 +18,51 @@ TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 
 RS = 50.0
 RTIN = 100.0
-RINT = 120.0
-ROUT = 50.0
+RINT = 82.0
+ROUT = 89.0
 RL = 50.0
-LINE_TRANSFER_10GHZ = 1.12
 
-Q1_EMITTERS = 8
+Q1_EMITTERS = 9
+Q2_EMITTERS = 4
 Q3_EMITTERS = 10
-REFERENCE_EMITTERS = 4
-IC1 = 3.0e-3
+Q4_EMITTERS = 1
+Q1_REFERENCE_EMITTERS = 4
+Q3_REFERENCE_EMITTERS = 10
 
 IREF = 100e-6
-I1 = 1.5e-3
-UNIT_CURRENT = 8.5e-6
-FIXED_UNITS = 24
+I1 = 27 * IREF
+# Self-heating and the Early effect lift Ic1 above 9/4 I1, as measured by the
+# power bench at tt (design notes 2.1 gives the cause).
+IC1 = 6.4e-3
+UNIT_CURRENT = IREF / 3
+FIXED_UNITS = 10
 CODE_MAX = 31
 CENTRE_CODE = 12
 CODES_SHOWN = (0, 4, 12, 20, 31)
+
+# Line elements and the coupling capacitor
+LIN1 = 0.21e-9
+LIN2 = 0.23e-9
+LM_HALF = 0.27e-9
+CC = 400e-15
+ROUTE_C = 8e-15
+
+# Node capacitances the tables do not hold (Miller, collector and wiring), from
+# the tier benches at tt: input side of tier 1 with Cpk, output side of tier 1,
+# and tier 2 seen through Cc, all at 10 GHz.
+TIER1_INPUT_C = 100e-15
+TIER1_OUTPUT_C = 12.6e-15
+TIER2_INPUT_C = 74.6e-15
 
 VCC_MIN = 2.375
 VCC_NOMINAL = 2.5
 VCC_MAX = 2.625
 VCE_LIMIT = 1.5
+VCB_LIMIT = 0.1
 
-# The Vbe spread is the first-cut hot and cold bound, to be replaced by the
-# bias block's measured spread. The tables hold 27 C only.
-VBE_HOT = 0.72
-VBE_COLD = 0.92
-
-DIVIDER_CURRENT = 0.3e-3
-TAP1_RATIO = 0.80
-TAP2_RATIO = 0.81
-DIODE_TAP1_RATIO = 0.68
-DIODE_TAP2_RATIO = 0.73
-RPPD_SHEET = 260.0
+DIVIDER_CURRENT = 0.87e-3
+TAP1_RATIO = 0.720
+TAP2_RATIO = 0.735
 
 PMOS_LENGTH_UM = 2.0
 PMOS_GM_ID = 5.0
@@ -149,7 +160,7 @@ def db(ratio):
 # ------------------------------------------------------------------------------
 
 def tier2_current(code):
-    return (FIXED_UNITS + code) * UNIT_CURRENT * Q3_EMITTERS / REFERENCE_EMITTERS
+    return (FIXED_UNITS + code) * UNIT_CURRENT * Q3_EMITTERS / Q3_REFERENCE_EMITTERS
 
 
 def device_row(name, emitters, collector_current, npn):
@@ -166,34 +177,39 @@ def device_row(name, emitters, collector_current, npn):
 
 def print_bipolar(npn):
     title("npn13G2 devices (Vce 1.2 V, 27 C, one instance per emitter)")
-    rows = [device_row("Q1", Q1_EMITTERS, IC1, npn)]
+    rows = [device_row("Q1", Q1_EMITTERS, IC1, npn), device_row("Q2", Q2_EMITTERS, IC1, npn)]
     rows += [device_row(f"Q3 code {code}", Q3_EMITTERS, tier2_current(code), npn) for code in CODES_SHOWN]
-    rows.append(device_row("Qr1", REFERENCE_EMITTERS, I1, npn))
-    rows += [device_row(f"Qr2 code {code}", REFERENCE_EMITTERS, tier2_current(code) * REFERENCE_EMITTERS / Q3_EMITTERS, npn)
-             for code in (0, CODE_MAX)]
+    rows += [device_row(f"Q4 code {code}", Q4_EMITTERS, tier2_current(code), npn) for code in (CENTRE_CODE, CODE_MAX)]
+    rows.append(device_row("Qr1", Q1_REFERENCE_EMITTERS, I1, npn))
+    rows += [device_row(f"Qr2 code {code}", Q3_REFERENCE_EMITTERS,
+                        tier2_current(code) * Q3_REFERENCE_EMITTERS / Q3_EMITTERS, npn) for code in (0, CODE_MAX)]
     table(["device", "emitters", "Ic mA", "uA/emitter", "mA/um2", "Vbe V", "fT GHz",
            "gm mS", "gm ext mS", "1/gm ext", "Cin fF"], rows)
     peak, current = npn.peak_ft()
     print(f"Peak fT {peak:.0f} GHz at {current * 1e3:.2f} mA per emitter. gm ext is Re(y21) and includes re.")
+    print("Q2 is one Nx=4 instance and Q4 one Nx=1 instance, so their rows are per device at the same density.")
 
 
 def print_mirrors(npn):
     title("Mirror ratios")
     rows = []
-    for name, rf, reference, emitters_rf in (("Q1 / Qr1", "Ic1", "I1", Q1_EMITTERS), ("Q3 / Qr2", "Ic2", "I2", Q3_EMITTERS)):
-        ratio = emitters_rf / REFERENCE_EMITTERS
-        rows.append([name, f"{emitters_rf} : {REFERENCE_EMITTERS}", f"{ratio:g}", f"{rf} = {ratio:g} {reference}"])
-    rows.append(["PMOS I1 / IREF", "by width", f"{I1 / IREF:g}", "I1 = 1.5 mA"])
-    rows.append(["DAC unit / IREF", "by width", f"{UNIT_CURRENT / IREF:g}", f"Iu = {UNIT_CURRENT * 1e6:g} uA"])
+    for name, rf, reference, emitters_rf, emitters_reference in (
+            ("Q1 / Qr1", "Ic1", "I1", Q1_EMITTERS, Q1_REFERENCE_EMITTERS),
+            ("Q3 / Qr2", "Ic2", "I2", Q3_EMITTERS, Q3_REFERENCE_EMITTERS)):
+        ratio = emitters_rf / emitters_reference
+        rows.append([name, f"{emitters_rf} : {emitters_reference}", f"{ratio:g}", f"{rf} = {ratio:g} {reference}"])
+    rows.append(["PMOS I1 / IREF", "by width", f"{I1 / IREF:g}", f"I1 = {I1 * 1e3:g} mA"])
+    rows.append(["DAC unit / IREF", "by width", f"{UNIT_CURRENT / IREF:.4g}", f"Iu = {UNIT_CURRENT * 1e6:.1f} uA"])
     table(["pair", "emitters", "ratio", "result"], rows)
 
     beta_q1 = npn.at(IC1 / Q1_EMITTERS, "beta")
     drop = IC1 / beta_q1 * RTIN
     print("Each reference base resistor is its RF side's base resistance times the ratio,")
-    print(f"so Qr1 takes 2 x Rtin = {2 * RTIN:.0f} ohm and Qr2 takes 2.5 x RB2.")
+    print(f"so Qr1 takes 9/4 x Rtin = {RTIN * Q1_EMITTERS / Q1_REFERENCE_EMITTERS:.0f} ohm and Qr2 takes RB2.")
+    print(f"Ic1 {IC1 * 1e3:.2f} mA against {I1 * Q1_EMITTERS / Q1_REFERENCE_EMITTERS * 1e3:.3f} mA from the ratio alone.")
     print(f"Q1 base current {IC1 / beta_q1 * 1e6:.1f} uA drops {drop * 1e3:.2f} mV across Rtin.")
     low, high = tier2_current(0), tier2_current(CODE_MAX)
-    share = REFERENCE_EMITTERS / Q3_EMITTERS
+    share = Q3_REFERENCE_EMITTERS / Q3_EMITTERS
     print(f"I2 {low * share * 1e6:.0f} to {high * share * 1e6:.0f} uA, Ic2 {low * 1e3:.2f} to {high * 1e3:.2f} mA "
           f"over codes 0 to {CODE_MAX}.")
 
@@ -219,10 +235,10 @@ def print_pmos(pmos):
     vsg = pmos.at(PMOS_LENGTH_UM, PMOS_GM_ID, "vgs_v")
     vsd_sat = pmos.at(PMOS_LENGTH_UM, PMOS_GM_ID, "vdsat_v")
     print(f"Every device on VGP has L = {PMOS_LENGTH_UM:g} um, so the ratios follow W alone.")
-    print(f"Headroom does not bind. Vsd sits near VCC - Vbe ({VCC_MIN - VBE_COLD:.2f} V at worst, less the DAC switch)")
+    print(f"Headroom does not bind. Vsd sits near VCC - Vbe less the DAC switch and feed")
     print(f"against Vsd sat {vsd_sat:.2f} V, so gm/ID is set low for matching. The diode's Vsg of {vsg:.2f} V")
     print(f"puts IREF near VCC - {vsg:.2f} V.")
-    print(f"A diode of 12 whole units gives Iu = {IREF / 12 * 1e6:.2f} uA where integer units are wanted.")
+    print(f"A diode of 12 fingers gives {IREF / 12 * 1e6:.2f} uA a finger; a DAC unit has 4 fingers and I1 324.")
 
 
 def print_dac():
@@ -233,32 +249,57 @@ def print_dac():
         rows.append([code, units, f"{units * UNIT_CURRENT * 1e6:.1f}", f"{tier2_current(code) * 1e3:.3f}",
                      f"{math.log(units / (FIXED_UNITS + CENTRE_CODE)):+.3f}"])
     table(["code", "units", "I2 uA", "Ic2 mA", "ln(I/I12)"], rows)
-    print(f"{FIXED_UNITS} fixed units and binary 1, 2, 4, 8, 16, each unit Iu = {UNIT_CURRENT * 1e6:g} uA.")
+    centre = math.sqrt(FIXED_UNITS * (FIXED_UNITS + CODE_MAX)) - FIXED_UNITS
+    print(f"{FIXED_UNITS} fixed units and binary 1, 2, 4, 8, 16, each unit Iu = {UNIT_CURRENT * 1e6:.1f} uA.")
+    print(f"The code range spans {math.log((FIXED_UNITS + CODE_MAX) / FIXED_UNITS):.3f} neper of current, "
+          f"with its log centre at code {centre:.1f}.")
 
 
-def print_divider():
+def print_divider(npn):
     title(f"Cascode-base divider ({DIVIDER_CURRENT * 1e3:g} mA at {VCC_NOMINAL} V)")
-    total = VCC_NOMINAL / DIVIDER_CURRENT
-    segments = [("VCC to VCAS2", 1 - TAP2_RATIO), ("VCAS2 to VCAS1", TAP2_RATIO - TAP1_RATIO), ("VCAS1 to VSS", TAP1_RATIO)]
-    table(["plain string", "ohm", "squares"],
-          [[name, f"{share * total:.0f}", f"{share * total / RPPD_SHEET:.2f}"] for name, share in segments])
+    diode = npn.at(DIVIDER_CURRENT, "vbe_v")
+    total = (VCC_NOMINAL - diode) / DIVIDER_CURRENT
+    segments = [("VCC to VCAS2", 1 - TAP2_RATIO), ("VCAS2 to VCAS1", TAP2_RATIO - TAP1_RATIO), ("VCAS1 to diode", TAP1_RATIO)]
+    table(["string", "ohm"], [[name, f"{share * total:.0f}"] for name, share in segments])
 
-    collector1_drop = IC1 * RINT / 2
+    vbe1 = npn.at(IC1 / Q1_EMITTERS, "vbe_v")
+    vbe2 = npn.at(IC1 / Q2_EMITTERS, "vbe_v")
+    vbe3 = npn.at(tier2_current(CENTRE_CODE) / Q3_EMITTERS, "vbe_v")
+    vbe4 = npn.at(tier2_current(CODE_MAX) / Q4_EMITTERS, "vbe_v")
     rows = []
-    for option, diode, tap1, tap2 in (("plain", False, TAP1_RATIO, TAP2_RATIO),
-                                      ("diode", True, DIODE_TAP1_RATIO, DIODE_TAP2_RATIO)):
-        for tier, ratio, drop in ((1, tap1, collector1_drop), (2, tap2, 0.0)):
-            def tap(vcc, vbe):
-                return vbe + ratio * (vcc - vbe) if diode else ratio * vcc
+    for vcc in (VCC_MIN, VCC_MAX):
+        vcas1 = diode + TAP1_RATIO * (vcc - diode)
+        vcas2 = diode + TAP2_RATIO * (vcc - diode)
+        out1 = vcc - IC1 * RINT / 2
+        rows.append([f"{vcc:.3f}", f"{vcas1:.3f}", f"{vcas1 - vbe2 - vbe1:.3f}", f"{out1 - vcas1:.3f}",
+                     f"{out1 - vcas1 + vbe2:.3f}", f"{vcas2:.3f}", f"{vcas2 - vbe4:.3f}", f"{vcc - vcas2 + vbe4:.3f}"])
+    table(["VCC", "VCAS1", "Vcb Q1", "Vcb Q2", "Vce Q2", "VCAS2", "Vce Q3", "Vce Q4 c31"], rows)
+    print(f"27 C, table Vbe: Q1 {vbe1:.3f}, Q2 {vbe2:.3f}, Q3 {vbe3:.3f}, Q4 at code 31 {vbe4:.3f}, diode {diode:.3f} V.")
+    print(f"The taps are Vbe + ratio (VCC - Vbe). Every Vcb of Q1 and Q2 must stay {VCB_LIMIT} V or more at")
+    print(f"{VCC_MIN} V and every Vce at {VCE_LIMIT} V or less at {VCC_MAX} V, over the corners (design notes 1.10).")
 
-            ce_hot = tap(VCC_MAX, VBE_HOT) - VBE_HOT
-            cb_cold = VCC_MAX - drop - tap(VCC_MAX, VBE_COLD) + VBE_COLD
-            low = min(tap(VCC_MIN, VBE_COLD) - VBE_COLD, VCC_MIN - drop - tap(VCC_MIN, VBE_HOT) + VBE_HOT)
-            rows.append([option, tier, f"{ratio:.2f}", f"{tap(VCC_MAX, 0.82):.3f}",
-                         f"{VCE_LIMIT - ce_hot:.3f}", f"{VCE_LIMIT - cb_cold:.3f}", f"{low:.3f}"])
-    table(["tap", "tier", "ratio", "VCAS at 2.625", "CE hot margin", "CB cold margin", "Vce min at 2.375"], rows)
-    print(f"Margins are to Vce = {VCE_LIMIT} V at {VCC_MAX} V with Vbe {VBE_HOT} V hot and {VBE_COLD} V cold.")
-    print("The diode tap is Vbe + ratio (VCC - Vbe), from an npn13G2 diode at the foot of the string.")
+
+def node(inductance, capacitance, resistance):
+    f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    return f0, math.sqrt(inductance / capacitance) / resistance
+
+
+def print_lines(npn):
+    title("Line nodes at tt")
+    gm1 = Q1_EMITTERS * npn.at(IC1 / Q1_EMITTERS, "gm_ext_ms") * 1e-3
+    input_c = TIER1_INPUT_C + ROUTE_C
+    middle_c = TIER1_OUTPUT_C + TIER2_INPUT_C + ROUTE_C
+    rows = []
+    f0, q = node(LIN1 * LIN2 / (LIN1 + LIN2), input_c, RS * RTIN / (RS + RTIN))
+    rows.append(["input IN1", f"{input_c * 1e15:.0f}", f"{LIN1 * 1e9:.2f} | {LIN2 * 1e9:.2f}",
+                 f"{RS:.0f} | {RTIN:.0f}", f"{f0 / 1e9:.0f}", f"{q:.2f}"])
+    f0, q = node(LM_HALF / 2, middle_c, RINT / 2)
+    rows.append(["middle OUT1", f"{middle_c * 1e15:.0f}", f"{LM_HALF * 1e9:.2f} | {LM_HALF * 1e9:.2f}",
+                 f"{RINT:.0f} | {RINT:.0f}", f"{f0 / 1e9:.0f}", f"{q:.2f}"])
+    table(["node", "C fF", "L nH", "R ohm", "f0 GHz", "Q"], rows)
+    print(f"Gm1 {gm1 * 1e3:.1f} mS over the middle node's {middle_c * 1e15:.0f} fF is {gm1 / middle_c:.3g} S/F, "
+          f"and Gm1 Rint/2 = {gm1 * RINT / 2:.2f}.")
+    print("f0 = 1/(2 pi sqrt(L C)) and Q = sqrt(L/C)/R, with the two branches of each node in parallel.")
 
 
 def print_gain(npn):
@@ -266,11 +307,21 @@ def print_gain(npn):
     ic2 = tier2_current(CENTRE_CODE)
     gm1 = Q1_EMITTERS * npn.at(IC1 / Q1_EMITTERS, "gm_ext_ms") * 1e-3
     gm2 = Q3_EMITTERS * npn.at(ic2 / Q3_EMITTERS, "gm_ext_ms") * 1e-3
+    cin3 = TIER2_INPUT_C * CC / (CC - TIER2_INPUT_C)
+    division = CC / (CC + cin3)
     load = RL * ROUT / (RL + ROUT)
+
+    # Middle node at 10 GHz against DC, branches Rint/2 + j w Lm/2 against C
+    omega = 2 * math.pi * 10e9
+    branch = complex(RINT / 2, omega * LM_HALF / 2)
+    middle_c = TIER1_OUTPUT_C + TIER2_INPUT_C + ROUTE_C
+    rise = abs(1 / (1 / branch + 1j * omega * middle_c)) / (RINT / 2)
+
     factors = [
         ("Input division 2 Rtin/(Rs + Rtin)", 2 * RTIN / (RS + RTIN)),
         (f"Tier 1, Gm1 Rint/2, Gm1 = {gm1 * 1e3:.1f} mS", gm1 * RINT / 2),
-        ("Line transfer H (budget value)", LINE_TRANSFER_10GHZ),
+        ("Middle node at 10 GHz against DC", rise),
+        (f"Cc division, Cc/(Cc + {cin3 * 1e15:.0f} fF)", division),
         (f"Tier 2, Gm2 (RL || Rout), Gm2 = {gm2 * 1e3:.1f} mS at {ic2 * 1e3:.3f} mA", gm2 * load),
     ]
     rows = [[name, f"{value:.3f}", f"{db(value):+.2f}"] for name, value in factors]
@@ -283,11 +334,12 @@ def print_gain(npn):
         span.append(db(gm / gm2))
     step = db(npn.at(tier2_current(1) / Q3_EMITTERS, "gm_ext_ms") / npn.at(tier2_current(0) / Q3_EMITTERS, "gm_ext_ms"))
     print(f"Trim reach about code {CENTRE_CODE}: {span[0]:+.2f} / {span[1]:+.2f} dB, largest step {step:.2f} dB (code 0 to 1).")
-    print("Gm is Re(y21) of the table and leaves out the Cc divider and line loss.")
+    print("Gm is Re(y21) of the table. The Cc division holds the Q3 input as the tier bench measures it,")
+    print("with its Miller part, and the input node is left out.")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the first-cut sizes of the M-SSDA blocks.")
+    parser = argparse.ArgumentParser(description="Print the sizes of the M-SSDA blocks.")
     parser.add_argument("--tables", type=pathlib.Path, default=TABLES, help="folder of the generated tables")
     arguments = parser.parse_args(argv)
 
@@ -298,7 +350,8 @@ def main(argv=None):
         print_mirrors(npn)
         print_pmos(pmos)
         print_dac()
-        print_divider()
+        print_divider(npn)
+        print_lines(npn)
         print_gain(npn)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)

@@ -27,7 +27,7 @@ def pair(part):
 
 # Gain of a synthetic part, typed here apart from the file generator
 def part_gain(slope, centre, code):
-    return 13.0 + slope * math.log((24 + code) / (24 + centre))
+    return 13.0 + slope * math.log((10 + code) / (10 + centre))
 
 
 def part_measure(slope, centre, offset=0.0):
@@ -47,9 +47,9 @@ def part_measure(slope, centre, offset=0.0):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, expected", [
-    ("known_code04.s2p", 13.0 + 8.0 * math.log(28 / 37)),
-    ("known_code20.s2p", 13.0 + 8.0 * math.log(44 / 37)),
-    ("beyond_code04.s2p", 13.0 + 8.0 * math.log(28 / 64)),
+    ("known_code04.s2p", 13.0 + 8.0 * math.log(14 / 23)),
+    ("known_code20.s2p", 13.0 + 8.0 * math.log(30 / 23)),
+    ("beyond_code04.s2p", 13.0 + 8.0 * math.log(14 / 50)),
     ("ongrid_code09.s2p", 13.0),
 ])
 def test_gain_at_10ghz(name, expected):
@@ -90,7 +90,7 @@ def test_known_part():
     assert result.error_db == pytest.approx(0.0, abs=1e-9)
     assert result.predicted_code == pytest.approx(13.0, abs=1e-3)
     assert result.slope_db_per_neper == pytest.approx(8.0, abs=1e-4)
-    assert result.fit_gains_db == pytest.approx((13.0 + 8.0 * math.log(28 / 37), 13.0 + 8.0 * math.log(44 / 37)), abs=1e-5)
+    assert result.fit_gains_db == pytest.approx((13.0 + 8.0 * math.log(14 / 23), 13.0 + 8.0 * math.log(30 / 23)), abs=1e-5)
     assert sorted(measure.asked) == [12, 13, 14]
     assert result.measured[12] == pytest.approx(part_gain(8.0, 13, 12), abs=1e-12)
 
@@ -150,7 +150,7 @@ def test_target_beyond_code_31_fails_the_part():
     assert result.predicted_code == pytest.approx(40.0, abs=1e-3)
     assert result.code == 31
     assert sorted(measure.asked) == [30, 31]
-    assert result.error_db == pytest.approx(8.0 * math.log(55 / 64), abs=1e-6)
+    assert result.error_db == pytest.approx(8.0 * math.log(41 / 50), abs=1e-6)
     assert not result.passed
 
 
@@ -160,7 +160,7 @@ def test_target_below_code_0_fails_the_part():
     assert result.predicted_code == pytest.approx(-6.0, abs=1e-3)
     assert result.code == 0
     assert sorted(measure.asked) == [0, 1]
-    assert result.error_db == pytest.approx(8.0 * math.log(24 / 18), abs=1e-6)
+    assert result.error_db == pytest.approx(8.0 * math.log(10 / 4), abs=1e-6)
     assert not result.passed
 
 
