@@ -22,8 +22,9 @@ kept.
 The first cut gave 10.5 dB at 10 GHz at code 12. The Cc divider cost 1.4 dB
 with 0.5 pF, and the line rise at 10 GHz was smaller than budgeted. Rint of
 120 ohm with Rout of 50 ohm gives about 11.7 dB, not 13 dB. Cc was raised to
-1 pF, Rout to 72 ohm and Lm brought close to Rint²C. Raising Rint instead
-widened the flatness spread across corners.
+1 pF, Rout to 75 ohm and Lm brought close to Rint²C. Raising Rint instead
+widened the flatness spread across corners. The resizing of 1.8 replaced
+these values.
 
 1.2 S22 at 32 GHz
 -----------------
@@ -33,10 +34,15 @@ were cut to about 50 pH each.
 
 1.3 S11 at 32 GHz
 -----------------
-S11 reached -6.5 dB at 32 GHz. Lin1 was cut to 0.165 nH with the larger half
+S11 reached -6.5 dB at 32 GHz. Lin1 was cut to 0.155 nH with the larger half
 of the line on the termination side, and Cpk kept at 10 fF, well below the
 Cpi/2 (27 fF) of the paper's SSDA (SSDA and matrix SSDA in InP DHBT, section
 III.A). With 27 fF, S11 at 32 GHz is -6.6 dB at slow_hot.
+
+The resized input tier puts about 108 fF at IN1, and S11 at 32 GHz binds
+again at slow_hot. With Cpk at 5 fF it was -7.51 dB there, against -8.07 dB
+with 1 fF (scratch runs at Ic1 of 7 mA, attempt 3 of 1.11). Cpk is therefore
+the smallest MIM that the rules allow, a 1.2 um square of about 2.3 fF.
 
 1.4 CB base bypass
 ------------------
@@ -53,10 +59,11 @@ the least K from about 130 to 30 near 5 GHz. It now has 10 ohm in series.
 -----------------------------------------
 With IREF absent at 2.625 V and 85 C, Q1 and Q3 are off and each cascode
 midpoint floats to VCAS less a weak Vbe, which put 1.47 V on Q1 and 1.52 V
-on Q3. A 9.9 kohm rppd bleed from each midpoint to VSS draws about 0.14 mA
-through the CB device and holds the midpoint near 1.35 V. Biased, it changes
-the noise figure by 0.004 dB and the gain by 0.03 dB. Bench ``vce`` gives
-1.345 V at tt and 1.353 V at fast_cold for this case.
+on Q3 in the first cut. A 9.9 kohm rppd bleed from each midpoint to VSS
+draws about 0.14 mA through the CB device with the reference off and about
+0.11 mA biased. In the first cut it changed the noise figure by 0.004 dB and
+the gain by 0.03 dB. On the resized point bench ``vce`` gives at most 1.41 V
+for this case at the five corners (fast and slow_hot, 2.625 V).
 
 1.7 Flatness at the slow corners
 --------------------------------
@@ -79,7 +86,161 @@ recorded here:
    the specification, and raises the gain sigma before trim from about 0.73
    to 0.88 dB. It needs a review of the plan first.
 
-The row stays open in ``signoff/pending``.
+The resized point of 1.8 meets both rows on the schematic. It changes the
+architecture and awaits its design review, so the rows stay in
+``signoff/pending`` until then.
+
+1.8 Resized tiers
+-----------------
+The resizing spends the unused power on the tier-1 transconductance and
+divides the tier-2 input with Cc, so that both line nodes resonate well above
+32 GHz. Q1 has nine emitters at 0.7 mA each against four in Qr1, Q2 is one
+Nx=4 device, and Q3 keeps ten emitters, now against ten in Qr2. Cc is 400 fF,
+and the trim DAC has ten fixed units of IREF/3. ``python3 -m mssda.sizing``
+prints the point with its gain, node and divider budgets, and the netlists
+hold the values. At tt the middle node carries about 95 fF (benches
+``tier_in`` and ``tier_out`` with the 8 fF route), which with Rint of 82 ohm
+and 0.27 nH a half puts it near 44 GHz with a Q of 0.92. Gm1 is 119 mS at
+10 GHz (bench ``tier_in``, tt), so Gm1 Rint/2 is 4.9 and Gm1/C is
+1.25e12 S/F. The supply power at tt is 32.8 mW (bench ``power``).
+
+The figures at the trimmed code are given in the following table, from bench
+``amp`` at the five corners and, on a scratch configuration that includes
+``signoff/mssda.toml`` and adds the five crossing corners, at the crossings.
+The corners hbt_slow_passives_fast and hbt_fast_passives_slow have HBTs at
+wcs and passives at bcs, and the reverse.
+
+============================== ==== ===== ===== ===== ===== ====== ======
+Corner                         Code Tone  Mean  Flat  NF    S11    S22
+                                    dB    dB    dB    dB    dB     dB
+============================== ==== ===== ===== ===== ===== ====== ======
+tt                             12   13.20 13.27 0.28  4.35  -8.90  -8.78
+slow                           13   13.10 12.63 1.71  4.20  -8.24  -8.42
+fast                           11   13.16 13.73 1.88  4.62  -9.66  -8.92
+slow_hot                       13   12.84 12.26 2.23  5.20  -8.19  -8.38
+fast_cold                      11   13.41 14.01 2.18  3.65  -9.48  -8.91
+hbt_slow_passives_fast_hot     22   12.67 12.62 0.60  5.52  -9.21  -9.12
+hbt_slow_passives_fast_cold    22   12.94 12.98 0.30  4.48  -9.65  -9.07
+hbt_fast_passives_slow_hot     5    12.96 13.06 0.42  4.33  -8.21  -8.45
+hbt_fast_passives_slow_cold    5    13.17 13.32 0.77  3.40  -8.08  -8.47
+fast_hot_low_supply            11   12.76 13.31 1.81  4.64  -9.64  -8.96
+============================== ==== ===== ===== ===== ===== ====== ======
+
+Every row that has a bench holds at the ten corners, with the least Rollett K
+at 36.5 and the largest \|Delta\| at 0.49 (fast_cold, bench ``stab``), and
+the largest Vce at 2.625 V at 1.40 V settled, 1.41 V with the reference off
+and 1.43 V over power-up (benches ``vce`` and ``power``). Of the schematic
+targets, mean S21 at slow_hot is 0.14 dB short of 12.4 dB. At the slow
+process and code 13 the gain at 10 GHz falls 0.27 dB from the trim
+conditions, 0.17 dB of it from 85 C and 0.10 dB from 2.375 V (scratch runs
+of the committed netlists). Ic1 follows VCC by 1.5 % for 0.125 V (bench
+``power`` at tt), through the causes of 2.1. The remaining roll-off cannot be
+tilted up without taking fast_cold past 2.4 dB.
+
+1.9 Gain spread before trim and the trim range
+----------------------------------------------
+The gain before trim follows the HBT corner through Gm1 at 0.7 mA an emitter
+and through the Cc division, and the passives through Rint and Rout, so the
+two crossings of HBTs against passives add both. S21 at 10 GHz at codes 0,
+12 and 31, 27 C and 2.5 V, is given in the following table (scratch runs of
+the committed netlists through ``mssda.simulate``).
+
+====================== ====== ======= ======= =========== ===========
+Process                Code 0 Code 12 Code 31 13 dB above 13 dB below
+                       dB     dB      dB      code 0, dB  code 31, dB
+====================== ====== ======= ======= =========== ===========
+tt                     6.28   13.18   17.67   6.72        4.67
+slow                   6.06   12.77   17.10   6.94        4.10
+fast                   6.36   13.46   18.12   6.64        5.12
+hbt_slow_passives_fast 3.25   10.21   14.60   9.75        1.60
+hbt_fast_passives_slow 9.11   16.00   20.61   3.89        7.61
+====================== ====== ======= ======= =========== ===========
+
+Ten fixed units span 1.41 neper of current with the log centre at code 10,
+against 0.83 neper with 24. The gain sigma before trim is 0.33 dB at tt
+(bench ``trim``, 20 samples), and 0.31 to 0.36 dB at the other processes on
+the crossing configuration, so three sigma (1.0 dB) fits inside 1.60 dB at
+the narrow end. On the 20 samples of each of the ten corners the trim chose
+codes 20 to 24 at hbt_slow_passives_fast and 4 to 6 at
+hbt_fast_passives_slow, and every sample trimmed within 0.26 dB. The largest
+step, from code 0 to 1, is the one that ``mssda.sizing`` prints, and only
+the hbt_fast_passives_slow samples come near it.
+
+The gain sigma is set by the kit's area draw on each npn13G2 instance. The
+MOS, resistor and capacitor draws add 0.02, 0.04 and under 0.01 dB. Drawn
+one group at a time at tt, code 12, on 40 scratch samples, the HBT groups give
+the following sigmas: the nine Q1 emitters 0.31 dB (their area sets both Ic1
+and re), Qr2 0.21 dB, Qr1 0.17 dB, Q3 0.15 dB and Q4 0.07 dB, with Q2 and the
+divider diode under 0.01 dB. With the HBT draw alone, ten Qr2 emitters
+instead of five took the total from 0.53 to 0.45 dB on 60 scratch samples,
+while eight Qr1 emitters instead of four changed it by 0.01 dB, so Qr1 keeps
+four and its power.
+
+1.10 Tier-1 headroom at 2.375 V
+-------------------------------
+At 2.375 V the Vcb of Q1 and of Q2 must both stay at 0.1 V or more (design
+review G1). The window for VCAS1 runs from Vbe1 + Vbe2 + 0.1 V up to
+VCC - Ic1 Rint/2 - 0.1 V, only 0.09 V wide at slow and 0.11 V at slow_hot.
+The first cut's tap
+ratio of 0.70, with the string at three times its current, left Vcb of Q1
+at 0.085 V at slow (scratch runs). The ratio was raised to 0.72 with the
+divider near 0.87 mA, which gives the following least Vcb
+(bench ``tier_in``, figures vcb_q1_v and vcb_q2_v, on the crossing
+configuration for the crossings).
+
+=========================== ======== ========
+Corner at 2.375 V           Vcb Q1 V Vcb Q2 V
+=========================== ======== ========
+slow                        0.117    0.172
+slow_hot                    0.197    0.111
+hbt_slow_passives_fast_hot  0.200    0.155
+hbt_slow_passives_fast_cold 0.117    0.205
+fast_hot_low_supply         0.273    0.142
+=========================== ======== ========
+
+A string with a 1.5 Vbe multiplier in place of the diode tracks the cold and
+hot windows better but gave a least Vcb of 0.109 V against 0.110 V (scratch
+runs), so the plain diode was kept. Q2 at Nx=4 carries at most 2.0 mA an
+emitter with Vbe at most 0.94 V, and every npn13G2 stays inside the model
+card's range of Ic, Vbe and Vce at the ten corners and codes 0 and 31
+(scratch operating points).
+
+1.11 Resizing attempts
+----------------------
+Every attempt below was judged on scratch runs at the ten corners, with the
+trim emulated at 27 C and 2.5 V under each process.
+
+1. The review's capacitive-division point (Ic1 of 6 mA, Q2 Nx=4, Cc 130 fF,
+   Rint 100 ohm, a divider at three times the current) reproduced finding
+   G4. At hbt_slow_passives_fast_hot the trim ran out at code 31 with
+   11.52 dB, and the gain at code 12 spread from 9.15 to 16.32 dB over the
+   processes against 5.8 dB of code range. The HBT corner alone moved it by
+   2.0 dB each way, the resistors by 1.2 dB and the capacitors by 0.4 dB.
+2. Q1 of eight emitters at 5 mA, Cc 250 fF, Qr2 of five and then ten, and
+   fourteen and then twelve fixed units widened the code range to 9.9 dB,
+   but the top code at hbt_slow_passives_fast reached only 0.07 to 0.34 dB
+   above 13 dB with the tt code at 12 to 14. Flatness at slow_hot was
+   2.62 dB and the noise figure 5.62 dB at hbt_slow_passives_fast_hot.
+3. Q1 of nine emitters, ten fixed units and an optimiser over the line
+   values met the targets but for mean S21, with Rtin back at 100 ohm after
+   105 ohm had taken S11 to -6.6 dB. Ic1 of 7 mA gave 1 dB more gain but
+   S11 of -7.51 dB at slow_hot with a 5 fF Cpk, so Ic1 came back to 6.4 mA
+   and Cpk to the smallest MIM. The same point with eight Q1 emitters gave a
+   noise figure of 5.70 dB at hbt_slow_passives_fast_hot against 5.52 dB.
+
+The third attempt is the committed point of 1.8, whose figures in 1.8 to
+1.10 name their runs.
+
+1.12 Singular matrix in the resized decks
+-----------------------------------------
+Plain decks of the resized point printed "singular matrix" at an operating
+point three times, each resolved by dynamic gmin stepping with the figures
+printed (seed 1). Bench ``tier_out`` hit it at code 0 at tt and at
+hbt_slow_passives_fast_cold, at an inner node of the divider's lower rppd,
+and bench ``stab`` at hbt_slow_passives_fast_hot near codes 1 and 20, at the
+divider diode's emitter and a Q3 substrate node. The command benches ``amp``
+and ``trim`` met none at the ten corners and their 200 samples. These are
+the second form of finding F3, and no gmin stepping was added.
 
 2. Bias and trim DAC
 ====================
