@@ -21,13 +21,13 @@ mssda collector-emitter voltages, settled
 * Emitter counts (instances times Nx) of the RF devices, and the reference
 * instances, each an Nx=1 npn13G2, read by name on the schematic.
 
-set emitters_q1 = 8
-set emitters_q2 = 2
+set emitters_q1 = 9
+set emitters_q2 = 4
 set emitters_q3 = 10
 set emitters_q4 = 1
 set emitters_qd = 1
-set qr1 = ( xqr101 xqr102 xqr103 xqr104 )
-set qr2 = ( xqr201 xqr202 xqr203 xqr204 )
+set qr1 = ( xqr1a xqr1b xqr1c xqr1d )
+set qr2 = ( xqr2a xqr2b xqr2c xqr2d xqr2e xqr2f xqr2g xqr2h xqr2i xqr2j )
 
 * ------------------------------------------------------------------------------
 * Cases
