@@ -117,3 +117,110 @@ are given in the following table. Benches and rows are named as in
      - Own rows vce_without_reference (bench ``vce``, reference off) and
        vce_power_up (bench ``power``, reference starting after the supply),
        both at 2.625 V at every corner
+
+2. Review of the first cut
+==========================
+
+The first cut was run at its five corners, at four crossings of process,
+passives, supply and temperature, and on a second draw of the mismatch
+samples. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the trimmed code S21 at 32 GHz lay 3.87 dB under its 10 GHz value
+       at slow_hot and 2.03 dB over it at fast_cold, and mean S21 at
+       slow_hot was 11.68 dB. The intermediate node resonated near 27 GHz.
+     - Blocks s21_flatness and s21_mean
+     - Both tiers, the lines, the divider and the trim range were resized
+       (design notes 1.8 to 1.11), raising each line node's resonance to
+       about 45 GHz with Q1 still smaller than Q3.
+     - Rows s21_flatness and s21_mean at every corner; bench ``amp`` at the
+       crossings (``make crossings``)
+   * - F2
+     - The noise figure was 5.84 dB with slow HBTs, fast passives, 85 C and
+       2.375 V, against 6 dB.
+     - May block noise_figure
+     - Gm1 doubled with the resizing, and the crossing is run with the
+       corners.
+     - Bench ``amp`` at the crossings (``make crossings``), design notes 5
+   * - F3
+     - One mismatch sample of another seed stopped its operating point with a
+       singular matrix at a VBIC inner base and a NaN in the temperature
+       limiting, and the run gave no value.
+     - Blocks trim_mismatch under another seed
+     - See design notes 5 for the cause and the fix.
+     - Trim rows on three further seeds (design notes 5); benches ``amp``,
+       ``trim`` and ``power`` at every corner in CI
+   * - F4
+     - The parallel emitters of Q1 and Q3 share one base and one emitter node
+       with no ballast, so at higher current density one emitter of a sample
+       could take more than its share.
+     - May block every row in silicon
+     - No ballast is needed. The spread is shown with the thermal loop of a
+       fixed thermal resistance applied (design notes 6.3).
+     - Own rows emitter_share_q1 and emitter_share_q3, bench ``emitters`` on
+       20 samples at fast
+   * - F5
+     - A 'tool:' row for ngspice's placement of the VBIC RBP noise stood in
+       the list of open items, though no row failed because of it.
+     - Holds a release for nothing
+     - Taken off the list and kept as a caveat of every noise figure.
+     - Design notes 4.1
+
+3. Review of the revised direction
+==================================
+
+The capacitive-division direction was worked through at the worst corners
+with short runs of the input tier on the project's own divider, and a run of
+the direction with three repairs found G4 at a crossing. The findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With Ic1 doubled, OUT1 sat at 1.99 V at slow_hot and Q1 kept only
+       +4 mV of collector-base voltage (-5 mV at slow). Q2's base current
+       pulled the 0.3 mA divider down by 70 mV.
+     - Breaks the headroom rule
+     - Q2 of 4 emitters and a divider near 0.9 mA with re-split taps.
+     - Own row vcb_min (bench ``vce``)
+   * - G2
+     - Q2 of two emitters at 6.2 to 7.6 mA left its model card (above 3 mA
+       an emitter, Vbe near 1 V).
+     - Every hot row rests on an extrapolated device
+     - Q2 of 4 emitters.
+     - Own rows card_ic, card_vbe_max, card_vbe_min and card_vce_min
+       (bench ``vce``) at every corner
+   * - G3
+     - The scratch point chose codes 19 to 24, so with a gain sigma near
+       0.74 dB one of 20 samples was likely pinned at code 31.
+     - Puts trim_mismatch at risk
+     - The trim centres at code 12 at tt through Cc and Rout at fixed
+       current, and the reference of Q3 has as many emitters as Q3.
+     - Rows trim_process and trim_mismatch with the chosen code printed
+   * - G4
+     - With the HBTs at wcs and the passives at bcs the trim ran out of code
+       at 11.5 dB, because the division Cc/(Cc + Cin3) falls with Cc at bcs
+       together with Rint.
+     - Blocks trim_process, function and s21_mean there
+     - The code range was widened to 10 fixed units of 33.3 uA plus 31
+       switched, and the gain sigma before trim cut to about 0.35 dB, so
+       13 dB is reachable with more than three sigma to spare at every
+       process corner and crossing (design notes 1.11).
+     - Benches ``amp`` and ``trim`` at the crossings (``make crossings``),
+       trim rows on three further seeds
