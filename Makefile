@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 TABLES  := npn13g2_ft.csv sg13_hv_nmos_gmid.csv sg13_hv_pmos_gmid.csv
 
-.PHONY: all tables unit signoff pending test amp clean
+.PHONY: all tables unit signoff pending test amp crossings clean
 
 all: tables
 
@@ -36,6 +36,23 @@ test: unit signoff pending
 
 amp:
 	signoff sim signoff/mssda.toml amp --corner tt
+
+# ------------------------------------------------------------------------------
+# Crossings, run by hand outside CI
+# ------------------------------------------------------------------------------
+
+JOBS      ?= 2
+CROSSINGS := hbt_slow_passives_fast_hot,hbt_slow_passives_fast_cold,hbt_fast_passives_slow_hot,hbt_fast_passives_slow_cold,fast_hot_low_supply
+CROSSING_BENCHES := amp stab vce power tier_in tier_out bias dac divider lines
+
+# The printout is kept beside the run folder, which signoff empties first.
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+crossings: tables
+	mkdir -p build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	@cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build
