@@ -45,14 +45,15 @@ JOBS      ?= 2
 CROSSINGS := hbt_slow_passives_fast_hot,hbt_slow_passives_fast_cold,hbt_fast_passives_slow_hot,hbt_fast_passives_slow_cold,fast_hot_low_supply
 CROSSING_BENCHES := amp stab vce power tier_in tier_out bias dac divider lines
 
-# The printout is kept beside the run folder, which signoff empties first.
+# The printout is kept beside the run folder, which signoff empties first. The
+# table is printed even when a row is missed, and the exit status is kept.
 crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
 crossings: tables
 	mkdir -p build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
-	@cat build/crossings/spec/table.md
+	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log; \
+	status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 clean:
 	rm -rf build
