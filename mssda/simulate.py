@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|"
-    r"could not find|unknown subckt|no such vector",
+    r"could not find|unknown subckt|no such vector|non-existent node",
     re.IGNORECASE | re.MULTILINE,
 )
 
