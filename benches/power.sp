@@ -30,7 +30,7 @@ save v(vsupply) i(vsupply) v(xdut.xtier1.mid) v(xdut.out1) v(xdut.xtier2.mid)
 + @q.xdut.xtier1.xq1e.qnpn13g2[ic] @q.xdut.xtier1.xq1f.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1g.qnpn13g2[ic] @q.xdut.xtier1.xq1h.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1i.qnpn13g2[ic]
-tran 2n 12u 0 2n
+tran 2n 12u 0 2n uic
 linearize
 
 let supply = v(vsupply)

@@ -68,29 +68,21 @@ Xdut     rfin rfout vcc 0 iref trim4 trim3 trim2 trim1 trim0 mssda
 * ------------------------------------------------------------------------------
 * Operating-point start
 * ------------------------------------------------------------------------------
-* ngspice starts every junction at its critical voltage, where the self-heated
-* npn13G2 dissipates milliwatts and its thermal update runs away to NaN, so
-* every thermal node starts at no rise. At the all-zero start every MOS of the
-* trim DAC is off and the unit drains have no DC path, so they start at the
-* level that the code selects. VB1 starts at 0.82 V, between the Qr1 collector
-* voltages of the hot and cold corners, because at -20 C the iteration stalls
-* with VB1 near VCC. A deck that ramps the supply starts unpowered and takes
-* only the thermal start.
-
-.nodeset v(xdut.xtier1.xq1a.t)=0 v(xdut.xtier1.xq1b.t)=0 v(xdut.xtier1.xq1c.t)=0
-+        v(xdut.xtier1.xq1d.t)=0 v(xdut.xtier1.xq1e.t)=0 v(xdut.xtier1.xq1f.t)=0
-+        v(xdut.xtier1.xq1g.t)=0 v(xdut.xtier1.xq1h.t)=0 v(xdut.xtier1.xq2.t)=0
-.nodeset v(xdut.xtier2.xq3a.t)=0 v(xdut.xtier2.xq3b.t)=0 v(xdut.xtier2.xq3c.t)=0
-+        v(xdut.xtier2.xq3d.t)=0 v(xdut.xtier2.xq3e.t)=0 v(xdut.xtier2.xq3f.t)=0
-+        v(xdut.xtier2.xq3g.t)=0 v(xdut.xtier2.xq3h.t)=0 v(xdut.xtier2.xq3i.t)=0
-+        v(xdut.xtier2.xq3j.t)=0 v(xdut.xtier2.xq4.t)=0
-.nodeset v(xdut.xbias.xqr101.t)=0 v(xdut.xbias.xqr102.t)=0 v(xdut.xbias.xqr103.t)=0
-+        v(xdut.xbias.xqr104.t)=0 v(xdut.xbias.xqr201.t)=0 v(xdut.xbias.xqr202.t)=0
-+        v(xdut.xbias.xqr203.t)=0 v(xdut.xbias.xqr204.t)=0 v(xdut.xdiv.xqd.t)=0
+* ngspice starts every junction near its critical voltage, where the
+* self-heated npn13G2 turns its temperature to NaN unless the start lies near
+* the solution. A biased deck starts from the bias point at mid temperature,
+* with the DAC unit drains, which have no DC path at the start, at the level
+* that their code bit selects. A deck that ramps the supply starts unpowered
+* with uic and needs no start.
 
 .if (ramp == 0)
+.nodeset v(iref)=1.22 v(xdut.vgp)=1.22 v(xdut.vb1r)=0.87 v(xdut.vb1)=0.87
++        v(xdut.xbias.br1)=0.87 v(xdut.vb2r)=0.79 v(xdut.vb2)=0.79 v(xdut.i2)=0.88
++        v(xdut.xtier2.b3)=0.79 v(xdut.xbias.br2)=0.79 v(rfin)=0.87 v(xdut.in1)=0.87
++        v(xdut.trm1)=0.87 v(xdut.xdiv.vd)=0.87 v(xdut.vcas1r)=1.94 v(xdut.vcas1)=1.94
++        v(xdut.vcas2r)=1.965 v(xdut.vcas2)=1.965 v(xdut.xtier1.mid)=1.02
++        v(xdut.xtier2.mid)=1.08 v(xdut.out1)=2.08
 .nodeset v(xdut.xdac.d4)={0.02 + 0.85*bit4} v(xdut.xdac.d3)={0.02 + 0.85*bit3}
 +        v(xdut.xdac.d2)={0.02 + 0.85*bit2} v(xdut.xdac.d1)={0.02 + 0.85*bit1}
 +        v(xdut.xdac.d0)={0.02 + 0.85*bit0}
-.nodeset v(xdut.vb1r)=0.82 v(xdut.vb1)=0.82 v(xdut.xbias.br1)=0.82
 .endif

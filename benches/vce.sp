@@ -46,7 +46,7 @@ while case < 3
     alterparam reference = 0
   end
   reset
-  tran 5n 6u 0 5n
+  tran 5n 6u 0 5n uic
   let last = length(time) - 1
 
   * Vce of Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider diode

@@ -92,4 +92,13 @@ XQR2J VB2   BR2   VSS  VSS  npn13G2 Nx=1
 * VB2 bypass, 2.4 pF
 XCB2   VB2   VSS             cap_cmim w=40u l=40u
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+.nodeset v(xqr1a.t)=0 v(xqr1b.t)=0 v(xqr1c.t)=0
++        v(xqr1d.t)=0 v(xqr2a.t)=0 v(xqr2b.t)=0
++        v(xqr2c.t)=0 v(xqr2d.t)=0 v(xqr2e.t)=0
++        v(xqr2f.t)=0 v(xqr2g.t)=0 v(xqr2h.t)=0
++        v(xqr2i.t)=0 v(xqr2j.t)=0
+
 .ends mssda_bias

@@ -23,4 +23,9 @@ XQD    VD     VD     VSS    VSS  npn13G2 Nx=1
 XC1    VCAS1  VSS           cap_cmim w=36u l=36u
 XC2    VCAS2  VSS           cap_cmim w=36u l=36u
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+.nodeset v(xqd.t)=0
+
 .ends mssda_divider

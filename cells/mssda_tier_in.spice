@@ -59,4 +59,12 @@ CWIN    IN    VSS   3f
 CWMID   MID   VSS   3f
 CWOUT   OUT   VSS   2f
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+.nodeset v(xq1a.t)=0 v(xq1b.t)=0 v(xq1c.t)=0
++        v(xq1d.t)=0 v(xq1e.t)=0 v(xq1f.t)=0
++        v(xq1g.t)=0 v(xq1h.t)=0 v(xq1i.t)=0
++        v(xq2.t)=0
+
 .ends mssda_tier_in

@@ -65,4 +65,12 @@ CWB3    B3    VSS   3f
 CWMID   MID   VSS   3f
 CWOUT   OUT   VSS   2f
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+.nodeset v(xq3a.t)=0 v(xq3b.t)=0 v(xq3c.t)=0
++        v(xq3d.t)=0 v(xq3e.t)=0 v(xq3f.t)=0
++        v(xq3g.t)=0 v(xq3h.t)=0 v(xq3i.t)=0
++        v(xq3j.t)=0 v(xq4.t)=0
+
 .ends mssda_tier_out
