@@ -22,7 +22,7 @@ XDIV   vcas1 vcas2 vccd 0  mssda_divider
 * tier 1, 1.37 mA at code 31 for tier 2). Tier 1 has Rint/2 in its collector.
 
 XRL1   vcc    c1     0      rppd w=4u l=0.362u b=0
-XQ2    c1     vcas1  e1  0  npn13G2 Nx=4
+XQ2    c1     vcas1  e1  0  npn13G2 Nx=10
 BCE1   e1     0      I = 6.4m*(temper + 273.15)/300.15 * max(0, min(1, v(e1)/0.3))
 
 XQ4    vcc    vcas2  e2  0  npn13G2 Nx=1

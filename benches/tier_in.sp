@@ -42,15 +42,19 @@ VSOUT   OUT     OUTX    dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Load, as in the macro
 * ------------------------------------------------------------------------------
-* The intermediate line with its two terminations, and the output tier at
-* code 12 behind it
+* The series-peaking inductor, the intermediate line with its two
+* terminations, and the output tier at code 12 behind it
 
-XRINTA  VCC     MIDA    0       rppd w=4u l=0.994u b=0
-XLMA    MIDA    OUTX    mssda_ind ind=0.27n
-XLMB    OUTX    MIDB    mssda_ind ind=0.27n
-XRINTB  MIDB    VCC     0       rppd w=4u l=0.994u b=0
-XLOAD   OUTX    OUT2    VCAS2   VB2     0       mssda_tier_out
-XROUT   VCC     OUT2    0       rppd w=8u l=2.471u b=0
+XLCC    OUTX    LINE    mssda_ind ind=0.31n
+XRCC    OUTX    LINE    0       rppd w=2u l=0.656u b=0
+XRINTA  VCC     MIDA    0       rppd w=4u l=1.242u b=0
+XRSA    VCC     MIDA    0       rsil w=1u l=78.88u b=0
+XLMA    MIDA    LINE    mssda_ind ind=0.155n
+XLMB    LINE    MIDB    mssda_ind ind=0.155n
+XRINTB  MIDB    VCC     0       rppd w=4u l=1.242u b=0
+XRSB    MIDB    VCC     0       rsil w=1u l=78.88u b=0
+XLOAD   LINE    OUT2    VCAS2   VB2     0       mssda_tier_out
+XROUT   VCC     OUT2    0       rppd w=8u l=2.65u b=0
 
 * Bleed replica, so that Ic1 is read without probing devices
 BREP    REP     0       V = v(xdut.mid)

@@ -39,10 +39,12 @@ XDAC    TRIM4   TRIM3   TRIM2   TRIM1   TRIM0   VGP     I2      VCC     0       
 * The intermediate line with its two terminations, driven by a 50 ohm source
 * through 100 pF
 
-XRINTA  VCC     MIDA    0       rppd w=4u l=0.994u b=0
-XLMA    MIDA    INX     mssda_ind ind=0.27n
-XLMB    INX     MIDB    mssda_ind ind=0.27n
-XRINTB  MIDB    VCC     0       rppd w=4u l=0.994u b=0
+XRINTA  VCC     MIDA    0       rppd w=4u l=1.242u b=0
+XRSA    VCC     MIDA    0       rsil w=1u l=78.88u b=0
+XLMA    MIDA    INX     mssda_ind ind=0.155n
+XLMB    INX     MIDB    mssda_ind ind=0.155n
+XRINTB  MIDB    VCC     0       rppd w=4u l=1.242u b=0
+XRSB    MIDB    VCC     0       rsil w=1u l=78.88u b=0
 
 VSIG    SIG     0       dc 0 ac 1
 RSIG    SIG     SIGR    50
@@ -62,9 +64,9 @@ VSOUT   OUT     OUTX    dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Rout to VCC, and the 50 ohm port through 100 pF with its bias choke
 
-XROUT   VCC     MIDO    0       rppd w=8u l=2.471u b=0
-XLO1    MIDO    OUTX    mssda_ind ind=0.09n
-XLO2    OUTX    RFOUT   mssda_ind ind=0.165n
+XROUT   VCC     MIDO    0       rppd w=8u l=2.65u b=0
+XLO1    MIDO    OUTX    mssda_ind ind=0.092n
+XLO2    OUTX    RFOUT   mssda_ind ind=0.188n
 LCHOKE  VCC     RFOUT   1u
 CBLK2   RFOUT   LOAD    100p
 RLOAD   LOAD    0       50

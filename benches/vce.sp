@@ -22,10 +22,12 @@ mssda collector-emitter voltages, settled
 * instances, each an Nx=1 npn13G2, read by name on the schematic.
 
 set emitters_q1 = 9
-set emitters_q2 = 4
+set emitters_q2 = 10
 set emitters_q3 = 10
 set emitters_q4 = 1
 set emitters_qd = 1
+set emitters_qm = 1
+set emitters_qc = 1
 set qr1 = ( xqr1a xqr1b xqr1c xqr1d )
 set qr2 = ( xqr2a xqr2b xqr2c xqr2d xqr2e xqr2f xqr2g xqr2h xqr2i xqr2j )
 
@@ -49,16 +51,18 @@ while case < 3
   tran 5n 6u 0 5n uic
   let last = length(time) - 1
 
-  * Vce of Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider diode
+  * Vce of Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider devices
   let q1 = v(xdut.xtier1.mid)[last]
-  let q2 = v(xdut.out1)[last] - q1
+  let q2 = v(xdut.out1c)[last] - q1
   let q3 = v(xdut.xtier2.mid)[last]
   let q4 = v(xdut.out2)[last] - q3
   let qr1 = v(xdut.vb1r)[last]
   let qr2 = v(xdut.vb2r)[last]
   let qd = v(xdut.xdiv.vd)[last]
-  echo "case $&case: Q1 $&q1 Q2 $&q2 Q3 $&q3 Q4 $&q4 Qr1 $&qr1 Qr2 $&qr2 QD $&qd"
-  let largest = max(max(max(q1, q2), max(q3, q4)), max(max(qr1, qr2), qd))
+  let qm = v(xdut.xdiv.vq)[last]
+  let qc = v(xdut.vcas1)[last] - qm
+  echo "case $&case: Q1 $&q1 Q2 $&q2 Q3 $&q3 Q4 $&q4 Qr1 $&qr1 Qr2 $&qr2 QD $&qd QM $&qm QC $&qc"
+  let largest = max(max(max(q1, q2), max(q3, q4)), max(max(qr1, qr2), max(max(qd, qm), qc)))
   if case = 0
     set worst0 = "$&largest"
   end
@@ -78,6 +82,8 @@ while case < 3
     let ber1 = v(xdut.xbias.br1)[last]
     let ber2 = v(xdut.xbias.br2)[last]
     let bed = qd
+    let bem = v(xdut.xdiv.vm)[last]
+    let bec = qc
 
     * Vcb of the four RF devices
     let cb1 = q1 - be1
@@ -98,6 +104,8 @@ while case < 3
     let ie3 = 1000 * ic3 / $emitters_q3
     let ie4 = 1000 * ic4 / $emitters_q4
     let ied = 1000 * @q.xdut.xdiv.xqd.qnpn13g2[ic] / $emitters_qd
+    let iem = 1000 * @q.xdut.xdiv.xqm.qnpn13g2[ic] / $emitters_qm
+    let iec = 1000 * @q.xdut.xdiv.xqc.qnpn13g2[ic] / $emitters_qc
     let ier1 = 0
     foreach unit $qr1
       let ier1 = max(ier1, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
@@ -107,16 +115,16 @@ while case < 3
       let ier2 = max(ier2, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
     end
 
-    echo "case $&case Vbe: Q1 $&be1 Q2 $&be2 Q3 $&be3 Q4 $&be4 Qr1 $&ber1 Qr2 $&ber2 QD $&bed"
+    echo "case $&case Vbe: Q1 $&be1 Q2 $&be2 Q3 $&be3 Q4 $&be4 Qr1 $&ber1 Qr2 $&ber2 QD $&bed QM $&bem QC $&bec"
     echo "case $&case Vcb: Q1 $&cb1 Q2 $&cb2 Q3 $&cb3 Q4 $&cb4"
-    echo "case $&case mA an emitter: Q1 $&ie1 Q2 $&ie2 Q3 $&ie3 Q4 $&ie4 Qr1 $&ier1 Qr2 $&ier2 QD $&ied"
+    echo "case $&case mA an emitter: Q1 $&ie1 Q2 $&ie2 Q3 $&ie3 Q4 $&ie4 Qr1 $&ier1 Qr2 $&ier2 QD $&ied QM $&iem QC $&iec"
 
     * Extremes over both biased cases
     let least_vcb = min(min(cb1, cb2), min(cb3, cb4))
-    let least_vbe = min(min(min(be1, be2), min(be3, be4)), min(min(ber1, ber2), bed))
-    let most_vbe = max(max(max(be1, be2), max(be3, be4)), max(max(ber1, ber2), bed))
-    let least_vce = min(min(min(q1, q2), min(q3, q4)), min(min(qr1, qr2), qd))
-    let most_ic = max(max(max(ie1, ie2), max(ie3, ie4)), max(max(ier1, ier2), ied))
+    let least_vbe = min(min(min(be1, be2), min(be3, be4)), min(min(ber1, ber2), min(min(bed, bem), bec)))
+    let most_vbe = max(max(max(be1, be2), max(be3, be4)), max(max(ber1, ber2), max(max(bed, bem), bec)))
+    let least_vce = min(min(min(q1, q2), min(q3, q4)), min(min(qr1, qr2), min(min(qd, qm), qc)))
+    let most_ic = max(max(max(ie1, ie2), max(ie3, ie4)), max(max(ier1, ier2), max(max(ied, iem), iec)))
     if case = 1
       let least_vcb = min(least_vcb, $vcb_low)
       let least_vbe = min(least_vbe, $vbe_low)

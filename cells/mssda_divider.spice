@@ -1,23 +1,39 @@
 * ==============================================================================
-* mssda_divider.spice    Cascode-base divider that tracks Vbe
+* mssda_divider.spice    Cascode-base bias that tracks Vbe
 * ==============================================================================
 
 .subckt mssda_divider VCAS1 VCAS2 VCC VSS
 
 * ------------------------------------------------------------------------------
-* String, 0.87 mA
+* VCAS1, Vbe multiplier
 * ------------------------------------------------------------------------------
-* The diode puts each tap at Vbe + k (VCC - Vbe), with k = 0.720 for VCAS1 and
-* 0.735 for VCAS2 (mssda.sizing). A tap has about 0.4 kohm behind it, so the
-* 40 uA base current of Q2 at slow_hot moves VCAS1 by about 17 mV.
+* VCAS1 = (1 + R1/R2) Vbe = 2.24 Vbe, about -1.4 mV/K, so the collector-base
+* voltage of Q1 and of Q2 stays 0.1 V or more at 2.375 V from -20 to 85 C
+* (mssda.sizing, design notes 1.13). R1 and R2 are the same rppd, so their
+* ratio holds over the resistor corners.
+
+* 0.8 mA at 2.5 V, QM takes what R1 and R2 leave
+XRT    VCC    VCAS1  VSS    rppd w=2u l=5.439u b=0
+XR1    VCAS1  VM     VSS    rppd w=1u l=26.93u b=0
+XR2    VM     VSS    VSS    rppd w=1u l=21.75u b=0
+XQM    VQ     VM     VSS    VSS  npn13G2 Nx=1
+
+* A diode drops the collector of QM, so that its Vce stays near 1.1 V
+* while the supply ramps, when QM carries almost no current. The loop holds
+* VCAS1 through the collector current, not Vce.
+XQC    VCAS1  VCAS1  VQ     VSS  npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* VCAS2, string of 0.87 mA
+* ------------------------------------------------------------------------------
+* The diode puts the tap at Vbe + 0.735 (VCC - Vbe) (mssda.sizing)
 
 XRA    VCC    VCAS2  VSS    rppd w=2u l=3.557u b=0
-XRB    VCAS2  VCAS1  VSS    rppd w=10u l=0.808u b=0
-XRC    VCAS1  VD     VSS    rppd w=2u l=10.138u b=0
+XRBC   VCAS2  VD     VSS    rppd w=2u l=10.37u b=0
 XQD    VD     VD     VSS    VSS  npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
-* Tap bypass, 1.9 pF each
+* Bypass, 1.9 pF each
 * ------------------------------------------------------------------------------
 
 XC1    VCAS1  VSS           cap_cmim w=36u l=36u
@@ -26,6 +42,6 @@ XC2    VCAS2  VSS           cap_cmim w=36u l=36u
 * ------------------------------------------------------------------------------
 * Operating-point start
 * ------------------------------------------------------------------------------
-.nodeset v(xqd.t)=0
+.nodeset v(xqd.t)=0 v(xqm.t)=0 v(xqc.t)=0
 
 .ends mssda_divider

@@ -25,8 +25,8 @@ XQ1I    MID   IN    VSS   VSS   npn13G2 Nx=1
 * Q2, common base
 * ------------------------------------------------------------------------------
 
-* Nx=4 holds Q2 near 2 mA an emitter at most and its Vbe under 0.96 V
-XQ2     OUT   VCAS  MID   VSS   npn13G2 Nx=4
+* Nx=10 lowers Vbe2 for the collector-base headroom of Q1 (design notes 1.13)
+XQ2     OUT   VCAS  MID   VSS   npn13G2 Nx=10
 
 * ------------------------------------------------------------------------------
 * Shunt peaking

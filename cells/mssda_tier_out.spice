@@ -8,9 +8,9 @@
 * Coupling and base bias
 * ------------------------------------------------------------------------------
 
-* Cc 400 fF divides with the Q3 input, so the middle line sees about 75 fF
+* Cc 414 fF divides with the Q3 input, so the middle line sees about 77 fF
 * of tier 2 (mssda.sizing). Its bottom plate faces IN.
-XCC     B3    IN                cap_cmim w=16.28u l=16.28u
+XCC     B3    IN                cap_cmim w=16.61u l=16.61u
 
 * RB2 5 kohm, coupling corner near 65 MHz
 XRB2    VB    B3    VSS         rppd w=0.5u l=9.46u b=0

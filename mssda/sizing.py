@@ -18,12 +18,12 @@ TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 
 RS = 50.0
 RTIN = 100.0
-RINT = 82.0
-ROUT = 89.0
+RINT = 83.4
+ROUT = 94.8
 RL = 50.0
 
 Q1_EMITTERS = 9
-Q2_EMITTERS = 4
+Q2_EMITTERS = 10
 Q3_EMITTERS = 10
 Q4_EMITTERS = 1
 Q1_REFERENCE_EMITTERS = 4
@@ -41,18 +41,21 @@ CENTRE_CODE = 12
 CODES_SHOWN = (0, 4, 12, 20, 31)
 
 # Line elements and the coupling capacitor
-LIN1 = 0.21e-9
-LIN2 = 0.23e-9
-LM_HALF = 0.27e-9
-CC = 400e-15
+LIN1 = 0.209e-9
+LIN2 = 0.179e-9
+LM_HALF = 0.155e-9
+LCC = 0.31e-9
+RCC = 120.0
+CC = 414e-15
 ROUTE_C = 8e-15
 
 # Node capacitances the tables do not hold (Miller, collector and wiring), from
 # the tier benches at tt: input side of tier 1 with Cpk, output side of tier 1,
 # and tier 2 seen through Cc, all at 10 GHz.
-TIER1_INPUT_C = 100e-15
-TIER1_OUTPUT_C = 12.6e-15
-TIER2_INPUT_C = 74.6e-15
+TIER1_INPUT_C = 91e-15
+TIER1_OUTPUT_C = 25.5e-15
+TIER2_INPUT_C = 75.0e-15
+COLLECTOR_ROUTE_C = 4e-15
 
 VCC_MIN = 2.375
 VCC_NOMINAL = 2.5
@@ -60,8 +63,11 @@ VCC_MAX = 2.625
 VCE_LIMIT = 1.5
 VCB_LIMIT = 0.1
 
+# VCAS1 from a Vbe multiplier, VCAS2 from a string over one diode
+MULTIPLIER_RT = 740.0
+MULTIPLIER_R1 = 7030.0
+MULTIPLIER_R2 = 5690.0
 DIVIDER_CURRENT = 0.87e-3
-TAP1_RATIO = 0.720
 TAP2_RATIO = 0.735
 
 PMOS_LENGTH_UM = 2.0
@@ -255,12 +261,27 @@ def print_dac():
           f"with its log centre at code {centre:.1f}.")
 
 
+def multiplier_vcas1(npn, vcc):
+    ratio = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
+    vcas1 = ratio * 0.85
+    for _ in range(20):
+        divider = vcas1 / (MULTIPLIER_R1 + MULTIPLIER_R2)
+        collector = (vcc - vcas1) / MULTIPLIER_RT - divider
+        if collector <= 0:
+            raise SizingError(f"the Vbe multiplier has no collector current at {vcc} V")
+        vcas1 = ratio * npn.at(collector, "vbe_v")
+    return vcas1, collector
+
+
 def print_divider(npn):
-    title(f"Cascode-base divider ({DIVIDER_CURRENT * 1e3:g} mA at {VCC_NOMINAL} V)")
+    ratio = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
+    title(f"Cascode bases (VCAS1 = {ratio:.3f} Vbe, VCAS2 string {DIVIDER_CURRENT * 1e3:g} mA at {VCC_NOMINAL} V)")
     diode = npn.at(DIVIDER_CURRENT, "vbe_v")
     total = (VCC_NOMINAL - diode) / DIVIDER_CURRENT
-    segments = [("VCC to VCAS2", 1 - TAP2_RATIO), ("VCAS2 to VCAS1", TAP2_RATIO - TAP1_RATIO), ("VCAS1 to diode", TAP1_RATIO)]
-    table(["string", "ohm"], [[name, f"{share * total:.0f}"] for name, share in segments])
+    table(["element", "ohm"], [["VCC to VCAS1 (RT)", f"{MULTIPLIER_RT:.0f}"], ["VCAS1 to base (R1)", f"{MULTIPLIER_R1:.0f}"],
+                               ["base to VSS (R2)", f"{MULTIPLIER_R2:.0f}"],
+                               ["VCC to VCAS2", f"{(1 - TAP2_RATIO) * total:.0f}"],
+                               ["VCAS2 to diode", f"{TAP2_RATIO * total:.0f}"]])
 
     vbe1 = npn.at(IC1 / Q1_EMITTERS, "vbe_v")
     vbe2 = npn.at(IC1 / Q2_EMITTERS, "vbe_v")
@@ -268,15 +289,17 @@ def print_divider(npn):
     vbe4 = npn.at(tier2_current(CODE_MAX) / Q4_EMITTERS, "vbe_v")
     rows = []
     for vcc in (VCC_MIN, VCC_MAX):
-        vcas1 = diode + TAP1_RATIO * (vcc - diode)
+        vcas1, collector = multiplier_vcas1(npn, vcc)
         vcas2 = diode + TAP2_RATIO * (vcc - diode)
         out1 = vcc - IC1 * RINT / 2
-        rows.append([f"{vcc:.3f}", f"{vcas1:.3f}", f"{vcas1 - vbe2 - vbe1:.3f}", f"{out1 - vcas1:.3f}",
-                     f"{out1 - vcas1 + vbe2:.3f}", f"{vcas2:.3f}", f"{vcas2 - vbe4:.3f}", f"{vcc - vcas2 + vbe4:.3f}"])
-    table(["VCC", "VCAS1", "Vcb Q1", "Vcb Q2", "Vce Q2", "VCAS2", "Vce Q3", "Vce Q4 c31"], rows)
+        rows.append([f"{vcc:.3f}", f"{collector * 1e3:.2f}", f"{vcas1:.3f}", f"{vcas1 - vbe2 - vbe1:.3f}",
+                     f"{out1 - vcas1:.3f}", f"{out1 - vcas1 + vbe2:.3f}", f"{vcas2:.3f}", f"{vcas2 - vbe4:.3f}",
+                     f"{vcc - vcas2 + vbe4:.3f}"])
+    table(["VCC", "IQM mA", "VCAS1", "Vcb Q1", "Vcb Q2", "Vce Q2", "VCAS2", "Vce Q3", "Vce Q4 c31"], rows)
     print(f"27 C, table Vbe: Q1 {vbe1:.3f}, Q2 {vbe2:.3f}, Q3 {vbe3:.3f}, Q4 at code 31 {vbe4:.3f}, diode {diode:.3f} V.")
-    print(f"The taps are Vbe + ratio (VCC - Vbe). Every Vcb of Q1 and Q2 must stay {VCB_LIMIT} V or more at")
-    print(f"{VCC_MIN} V and every Vce at {VCE_LIMIT} V or less at {VCC_MAX} V, over the corners (design notes 1.10).")
+    print(f"VCAS1 follows {ratio:.2f} times the Vbe of QM, so it falls with temperature faster than Vbe1 + Vbe2")
+    print(f"rises at OUT1. Every Vcb of Q1 and Q2 must stay {VCB_LIMIT} V or more at {VCC_MIN} V and every Vce at")
+    print(f"{VCE_LIMIT} V or less at {VCC_MAX} V, over the corners (design notes 1.13).")
 
 
 def node(inductance, capacitance, resistance):
@@ -288,18 +311,23 @@ def print_lines(npn):
     title("Line nodes at tt")
     gm1 = Q1_EMITTERS * npn.at(IC1 / Q1_EMITTERS, "gm_ext_ms") * 1e-3
     input_c = TIER1_INPUT_C + ROUTE_C
-    middle_c = TIER1_OUTPUT_C + TIER2_INPUT_C + ROUTE_C
+    middle_c = TIER2_INPUT_C + ROUTE_C
+    collector_c = TIER1_OUTPUT_C + COLLECTOR_ROUTE_C
     rows = []
     f0, q = node(LIN1 * LIN2 / (LIN1 + LIN2), input_c, RS * RTIN / (RS + RTIN))
-    rows.append(["input IN1", f"{input_c * 1e15:.0f}", f"{LIN1 * 1e9:.2f} | {LIN2 * 1e9:.2f}",
+    rows.append(["input IN1", f"{input_c * 1e15:.0f}", f"{LIN1 * 1e9:.3f} | {LIN2 * 1e9:.3f}",
                  f"{RS:.0f} | {RTIN:.0f}", f"{f0 / 1e9:.0f}", f"{q:.2f}"])
     f0, q = node(LM_HALF / 2, middle_c, RINT / 2)
     rows.append(["middle OUT1", f"{middle_c * 1e15:.0f}", f"{LM_HALF * 1e9:.2f} | {LM_HALF * 1e9:.2f}",
-                 f"{RINT:.0f} | {RINT:.0f}", f"{f0 / 1e9:.0f}", f"{q:.2f}"])
+                 f"{RINT:.1f} | {RINT:.1f}", f"{f0 / 1e9:.0f}", f"{q:.2f}"])
+    f0 = 1 / (2 * math.pi * math.sqrt(LCC * collector_c))
+    rows.append(["collector OUT1C", f"{collector_c * 1e15:.0f}", f"{LCC * 1e9:.2f}", f"{RCC:.0f} across",
+                 f"{f0 / 1e9:.0f}", f"{RCC / (2 * math.pi * f0 * LCC):.2f}"])
     table(["node", "C fF", "L nH", "R ohm", "f0 GHz", "Q"], rows)
-    print(f"Gm1 {gm1 * 1e3:.1f} mS over the middle node's {middle_c * 1e15:.0f} fF is {gm1 / middle_c:.3g} S/F, "
-          f"and Gm1 Rint/2 = {gm1 * RINT / 2:.2f}.")
+    print(f"Gm1 {gm1 * 1e3:.1f} mS over the {middle_c * 1e15 + collector_c * 1e15:.0f} fF of OUT1 and OUT1C is "
+          f"{gm1 / (middle_c + collector_c):.3g} S/F, and Gm1 Rint/2 = {gm1 * RINT / 2:.2f}.")
     print("f0 = 1/(2 pi sqrt(L C)) and Q = sqrt(L/C)/R, with the two branches of each node in parallel.")
+    print("Lcc peaks the Q2 collector into OUT1, and RCC across it sets its Q = RCC/(2 pi f0 Lcc).")
 
 
 def print_gain(npn):
@@ -314,7 +342,7 @@ def print_gain(npn):
     # Middle node at 10 GHz against DC, branches Rint/2 + j w Lm/2 against C
     omega = 2 * math.pi * 10e9
     branch = complex(RINT / 2, omega * LM_HALF / 2)
-    middle_c = TIER1_OUTPUT_C + TIER2_INPUT_C + ROUTE_C
+    middle_c = TIER1_OUTPUT_C + COLLECTOR_ROUTE_C + TIER2_INPUT_C + ROUTE_C
     rise = abs(1 / (1 / branch + 1j * omega * middle_c)) / (RINT / 2)
 
     factors = [

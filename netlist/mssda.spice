@@ -7,14 +7,20 @@
 * ------------------------------------------------------------------------------
 * Supply feed and decoupling
 * ------------------------------------------------------------------------------
-* The decoupling sits outside the drawn core. The 10 ohm in series with the
-* large capacitor damps its resonance with the supply feed (design notes 1.5).
+* The decoupling sits outside the drawn core. VCCL is the RF return of Rint
+* and Rout, so three 5.4 pF capacitors hold it low across the band, each
+* behind 10 ohm that damps its resonance with the supply feed (design notes
+* 1.5 and 1.13).
 
 * Estimated route inductance of the supply feed
 LRVCC   VCC     VCCL    {route}
 XCDA    VCCL    DECA                cap_cmim w=60u l=60u
 XRDA    DECA    VSS     VSS         rppd w=20u l=0.5u b=0
 XCDB    VCCL    VSS                 cap_cmim w=20u l=20u
+XCDC    VCCL    DECC                cap_cmim w=60u l=60u
+XRDC    DECC    VSS     VSS         rppd w=20u l=0.5u b=0
+XCDD    VCCL    DECD                cap_cmim w=60u l=60u
+XRDD    DECD    VSS     VSS         rppd w=20u l=0.5u b=0
 
 * ------------------------------------------------------------------------------
 * Bias, cascode bases and trim
@@ -37,33 +43,42 @@ LRVC2   VCAS2R  VCAS2   {route}
 * Rtin 100 ohm, set by S11 at 1 GHz. Lin1 and Lin2 hold S11 at 32 GHz with
 * about 110 fF at IN1 (mssda.sizing, design notes 1.3).
 
-XLIN1   RFIN    IN1     mssda_ind   ind=0.21n
-XLIN2   IN1     TRM1    mssda_ind   ind=0.23n
+XLIN1   RFIN    IN1     mssda_ind   ind=0.209n
+XLIN2   IN1     TRM1    mssda_ind   ind=0.179n
 XRTIN   TRM1    VB1     VSS         rppd w=4u l=1.27u b=0
 
-XTIER1  IN1     OUT1    VCAS1   VSS     mssda_tier_in
+XTIER1  IN1     OUT1C   VCAS1   VSS     mssda_tier_in
+
+* Series peaking, parts the Q2 collector from the line node. The 120 ohm
+* damps Lcc, which otherwise turns the input negative near 50 GHz through the
+* Q2 cascode (design notes 1.13).
+XLCC    OUT1C   OUT1    mssda_ind   ind=0.31n
+XRCC    OUT1C   OUT1    VSS         rppd w=2u l=0.656u b=0
 
 * ------------------------------------------------------------------------------
 * Intermediate line
 * ------------------------------------------------------------------------------
-* Rint 82 ohm and 0.27 nH a half put the node near 44 GHz with a Q near 0.9,
-* for a tier-1 gain Gm1 Rint/2 of 4.9 (mssda.sizing).
+* Rint 83.4 ohm a half, for a tier-1 gain Gm1 Rint/2 near 5 (mssda.sizing).
+* Each half is rppd in parallel with rsil for +440 ppm/K, so the gain rises
+* with temperature against the fall of gm and fT (design notes 1.13).
 
-XRINTA  VCCL    MIDA    VSS         rppd w=4u l=0.994u b=0
-XLMA    MIDA    OUT1    mssda_ind   ind=0.27n
-XLMB    OUT1    MIDB    mssda_ind   ind=0.27n
-XRINTB  MIDB    VCCL    VSS         rppd w=4u l=0.994u b=0
+XRINTA  VCCL    MIDA    VSS         rppd w=4u l=1.242u b=0
+XRSA    VCCL    MIDA    VSS         rsil w=1u l=78.88u b=0
+XLMA    MIDA    OUT1    mssda_ind   ind=0.155n
+XLMB    OUT1    MIDB    mssda_ind   ind=0.155n
+XRINTB  MIDB    VCCL    VSS         rppd w=4u l=1.242u b=0
+XRSB    MIDB    VCCL    VSS         rsil w=1u l=78.88u b=0
 
 XTIER2  OUT1    OUT2    VCAS2   VB2     VSS     mssda_tier_out
 
 * ------------------------------------------------------------------------------
 * Output line
 * ------------------------------------------------------------------------------
-* Rout 89 ohm, above 50 ohm for gain and held by S22 at res wcs
+* Rout 94.8 ohm, above 50 ohm for gain and held by S22 at res wcs
 
-XROUT   VCCL    MIDO    VSS         rppd w=8u l=2.471u b=0
-XLO1    MIDO    OUT2    mssda_ind   ind=0.09n
-XLO2    OUT2    RFOUT   mssda_ind   ind=0.165n
+XROUT   VCCL    MIDO    VSS         rppd w=8u l=2.65u b=0
+XLO1    MIDO    OUT2    mssda_ind   ind=0.092n
+XLO2    OUT2    RFOUT   mssda_ind   ind=0.188n
 
 * ------------------------------------------------------------------------------
 * Estimated wiring
@@ -74,6 +89,7 @@ XLO2    OUT2    RFOUT   mssda_ind   ind=0.165n
 
 CWIN1   IN1     VSS     8f
 CWOUT1  OUT1    VSS     8f
+CWOUT1C OUT1C   VSS     4f
 CWOUT2  OUT2    VSS     8f
 CWRFI   RFIN    VSS     5f
 CWRFO   RFOUT   VSS     5f
