@@ -81,7 +81,7 @@ XQ310  c2  b2  0  0  npn13G2 Nx=1
 
 .option method=gear
 .control
-tran 20n 30u
+tran 20n 30u 0 20n uic
 let ic1_ma = -i(vc1)*1e3
 let ic2_ma = -i(vc2)*1e3
 let icc_ma = i(vmbias)*1e3

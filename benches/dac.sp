@@ -19,11 +19,17 @@ RREF   iref   0      1meg
 * ------------------------------------------------------------------------------
 * Sources start at code 0 and are set by alter in the sweep below.
 
-VT4    t4s    0      0
-VT3    t3s    0      0
-VT2    t2s    0      0
-VT1    t1s    0      0
-VT0    t0s    0      0
+.param code = 0
+.param bit4 = {floor(code/16)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
+VT4    t4s    0      {vdd*bit4}
+VT3    t3s    0      {vdd*bit3}
+VT2    t2s    0      {vdd*bit2}
+VT1    t1s    0      {vdd*bit1}
+VT0    t0s    0      {vdd*bit0}
 RT4    t4s    trim4  1k
 RT3    t3s    trim3  1k
 RT2    t2s    trim2  1k
@@ -57,28 +63,25 @@ XQ310  c2  b2  0  0  npn13G2 Nx=1
 * The nodesets let every code's operating point converge without gmin
 * stepping, which is five times faster.
 
+* Start near the solution, as the macro testbench does, with the unit drains
+* at the level of their code bit and the Q3 copies at no temperature rise
 .nodeset v(iref)={vdd - 1.1} v(vgp)={vdd - 1.1} v(vb1)=0.83 v(vb2)=0.8 v(i2)=0.9
+.nodeset v(xdac.d4)={0.02 + 0.85*bit4} v(xdac.d3)={0.02 + 0.85*bit3}
++        v(xdac.d2)={0.02 + 0.85*bit2} v(xdac.d1)={0.02 + 0.85*bit1}
++        v(xdac.d0)={0.02 + 0.85*bit0}
+.nodeset v(xq301.t)=0 v(xq302.t)=0 v(xq303.t)=0 v(xq304.t)=0 v(xq305.t)=0
++        v(xq306.t)=0 v(xq307.t)=0 v(xq308.t)=0 v(xq309.t)=0 v(xq310.t)=0
 
 .control
-op
 setplot const
-let high = op1.v(vsup)
 let current = vector(32)
-let code = 0
-while code < 32
-  let bit4 = floor(const.code/16) % 2
-  let bit3 = floor(const.code/8) % 2
-  let bit2 = floor(const.code/4) % 2
-  let bit1 = floor(const.code/2) % 2
-  let bit0 = const.code % 2
-  alter VT4 dc = $&const.bit4 * $&const.high
-  alter VT3 dc = $&const.bit3 * $&const.high
-  alter VT2 dc = $&const.bit2 * $&const.high
-  alter VT1 dc = $&const.bit1 * $&const.high
-  alter VT0 dc = $&const.bit0 * $&const.high
+let index = 0
+while index < 32
+  alterparam code = $&const.index
+  reset
   op
-  let const.current[const.code] = i(vi2)
-  let const.code = const.code + 1
+  let const.current[const.index] = i(vi2)
+  let const.index = const.index + 1
 end
 setplot const
 

@@ -34,7 +34,7 @@ BCE2   e2     0      I = 1.37m*(temper + 273.15)/300.15 * max(0, min(1, v(e2)/0.
 
 .option method=gear
 .control
-tran 20n 30u
+tran 20n 30u 0 20n uic
 let idiv_ma = i(vmdiv)*1e3
 meas tran vcas1_v avg v(vcas1) from=29u to=30u
 meas tran vcas2_v avg v(vcas2) from=29u to=30u

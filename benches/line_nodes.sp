@@ -1,6 +1,6 @@
 mssda line-node capacitance at 10 GHz, trim code 12
 * ==============================================================================
-* line_nodes.sp    Capacitance at IN1, OUT1 and OUT2 by device and wire
+* line_nodes.sp    Capacitance at IN1, OUT1C, OUT1 and OUT2 by device and wire
 * ==============================================================================
 * Each line pin of a tier cell is measured on a copy of the cell. Every pin of
 * a copy follows the macro's node through a VCVS, so the copy sits at the
@@ -23,6 +23,7 @@ mssda line-node capacitance at 10 GHz, trim code 12
 * ------------------------------------------------------------------------------
 
 EIN1    fin1    0       xdut.in1 0 1
+EOUT1C  fout1c  0       xdut.out1c 0 1
 EOUT1   fout1   0       xdut.out1 0 1
 EOUT2   fout2   0       xdut.out2 0 1
 ECAS1   fcas1   0       xdut.vcas1 0 1
@@ -31,12 +32,14 @@ EVB2    fvb2    0       xdut.vb2 0 1
 
 * DC only
 LIN1    fin1    hin1    1
+LOUT1C  fout1c  hout1c  1
 LOUT1   fout1   hout1   1
 LOUT2   fout2   hout2   1
 LCAS1   fcas1   hcas1   1
 LCAS2   fcas2   hcas2   1
 LVB2    fvb2    hvb2    1
 CIN1    hin1    0       1
+COUT1C  hout1c  0       1
 COUT1   hout1   0       1
 COUT2   hout2   0       1
 CCAS1   hcas1   0       1
@@ -48,9 +51,9 @@ CVB2    hvb2    0       1
 * ------------------------------------------------------------------------------
 
 VPIN1   fin1    pin1    0
-XCIN1   pin1    hout1   hcas1   0       mssda_tier_in
+XCIN1   pin1    hout1c  hcas1   0       mssda_tier_in
 
-VPOUT1A fout1   pout1a  0
+VPOUT1A fout1c  pout1a  0
 XCOUT1A hin1    pout1a  hcas1   0       mssda_tier_in
 
 VPOUT1B fout1   pout1b  0
@@ -58,6 +61,17 @@ XCOUT1B pout1b  hout2   hcas2   hvb2    0       mssda_tier_out
 
 VPOUT2  fout2   pout2   0
 XCOUT2  hout1   pout2   hcas2   hvb2    0       mssda_tier_out
+
+* ------------------------------------------------------------------------------
+* Operating-point start of the copies
+* ------------------------------------------------------------------------------
+
+.nodeset v(fin1)=0.86 v(hin1)=0.86 v(pin1)=0.86 v(fout1c)=2.22 v(hout1c)=2.22
++        v(pout1a)=2.22 v(fout1)=2.23 v(hout1)=2.23 v(pout1b)=2.23 v(fout2)=2.50
++        v(hout2)=2.50 v(pout2)=2.50 v(fcas1)=1.91 v(hcas1)=1.91 v(fcas2)=2.07
++        v(hcas2)=2.07 v(fvb2)=0.79 v(hvb2)=0.79 v(xcin1.mid)=1.06
++        v(xcout1a.mid)=1.06 v(xcout1b.b3)=0.78 v(xcout1b.mid)=1.20
++        v(xcout2.b3)=0.78 v(xcout2.mid)=1.20
 
 .control
 ac lin 1 10e9 10e9
@@ -73,6 +87,7 @@ let cpk = 1e15 * @c.xdut.xtier1.xcpk.c1[capacitance]
 let wire_in1_top = 1e15 * @c.xdut.cwin1[capacitance]
 let wire_out1_cell = 1e15 * @c.xdut.xtier1.cwout[capacitance]
 let plate = 1e15 * @c.xdut.xtier2.cwcc[capacitance]
+let wire_out1c_top = 1e15 * @c.xdut.cwout1c[capacitance]
 let wire_out1_top = 1e15 * @c.xdut.cwout1[capacitance]
 let wire_out2_cell = 1e15 * @c.xdut.xtier2.cwout[capacitance]
 let wire_out2_top = 1e15 * @c.xdut.cwout2[capacitance]
@@ -82,7 +97,7 @@ let wire_out2_top = 1e15 * @c.xdut.cwout2[capacitance]
 * ------------------------------------------------------------------------------
 
 let tier_in1 = 1e15 * imag(i(VPIN1) / v(fin1)) / omega
-let tier_out1 = 1e15 * imag(i(VPOUT1A) / v(fout1)) / omega
+let tier_out1 = 1e15 * imag(i(VPOUT1A) / v(fout1c)) / omega
 let coupled = 1e15 * imag(i(VPOUT1B) / v(fout1)) / omega
 let tier_out2 = 1e15 * imag(i(VPOUT2) / v(fout2)) / omega
 
@@ -99,16 +114,24 @@ echo "in1_wire_top_ff = $&wire_in1_top"
 echo "in1_total_ff = $&total"
 
 * ------------------------------------------------------------------------------
-* OUT1
+* OUT1C, the tier-1 collector behind Lcc
 * ------------------------------------------------------------------------------
 
 let q2 = tier_out1 - wire_out1_cell
+let total = tier_out1 + wire_out1c_top
+echo "out1c_q2_ff = $&q2"
+echo "out1c_wire_cell_ff = $&wire_out1_cell"
+echo "out1c_wire_top_ff = $&wire_out1c_top"
+echo "out1c_total_ff = $&total"
+
+* ------------------------------------------------------------------------------
+* OUT1
+* ------------------------------------------------------------------------------
+
 let q3 = coupled - plate
-let total = tier_out1 + coupled + wire_out1_top
-echo "out1_q2_ff = $&q2"
+let total = coupled + wire_out1_top
 echo "out1_q3_cc_ff = $&q3"
 echo "out1_cc_plate_ff = $&plate"
-echo "out1_wire_cell_ff = $&wire_out1_cell"
 echo "out1_wire_top_ff = $&wire_out1_top"
 echo "out1_total_ff = $&total"
 

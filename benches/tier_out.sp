@@ -75,6 +75,23 @@ RLOAD   LOAD    0       50
 BREP    REP     0       V = v(xdut.mid)
 XREP    REP     0       0       rppd w=0.5u l=19u b=0
 
+* ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+* The bias blocks start near their solution, as in the macro testbench, with
+* the unit drains at the level of their code bit.
+
+.nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xbias.br1)=0.86 v(VB2)=0.79
++        v(xbias.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
++        v(xdiv.vq)=1.05 v(VCAS1)=1.91 v(VCAS2)=2.07
+.nodeset v(CAS)=2.07 v(INX)=2.23 v(IN)=2.23 v(xdut.b3)=0.78 v(xdut.mid)=1.20
++        v(OUT)=2.50 v(OUTX)=2.50
++        v(xdac.d4)={0.02 + 0.85*floor(code/16)}
++        v(xdac.d3)={0.02 + 0.85*(floor(code/8) - 2*floor(code/16))}
++        v(xdac.d2)={0.02 + 0.85*(floor(code/4) - 2*floor(code/8))}
++        v(xdac.d1)={0.02 + 0.85*(floor(code/2) - 2*floor(code/4))}
++        v(xdac.d0)={0.02 + 0.85*(code - 2*floor(code/2))}
+
 .control
 
 * Operating point at codes 0 and 31

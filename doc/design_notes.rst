@@ -92,6 +92,10 @@ architecture and awaits its design review, so the rows stay in
 
 1.8 Resized tiers
 -----------------
+Sections 1.8 to 1.12 record the first resizing and its figures, on the
+netlist of that step. Its review (H1 to H6) led to the repaired point of
+1.13, which is the committed one.
+
 The resizing spends the unused power on the tier-1 transconductance and
 divides the tier-2 input with Cc, so that both line nodes resonate well above
 32 GHz. Q1 has nine emitters at 0.7 mA each against four in Qr1, Q2 is one
@@ -200,7 +204,8 @@ fast_hot_low_supply         0.273    0.142
 
 A string with a 1.5 Vbe multiplier in place of the diode tracks the cold and
 hot windows better but gave a least Vcb of 0.109 V against 0.110 V (scratch
-runs), so the plain diode was kept. Q2 at Nx=4 carries at most 2.0 mA an
+runs), so the plain diode was kept at that step. The repaired point of 1.13
+takes a 2.24 Vbe multiplier for VCAS1 alone. Q2 at Nx=4 carries at most 2.0 mA an
 emitter with Vbe at most 0.94 V, and every npn13G2 stays inside the model
 card's range of Ic, Vbe and Vce at the ten corners and codes 0 and 31
 (scratch operating points).
@@ -241,6 +246,118 @@ and bench ``stab`` at hbt_slow_passives_fast_hot near codes 1 and 20, at the
 divider diode's emitter and a Q3 substrate node. The command benches ``amp``
 and ``trim`` met none at the ten corners and their 200 samples. These are
 the second form of finding F3, and no gmin stepping was added.
+
+1.13 Repair after the review of the resizing
+--------------------------------------------
+The review of the resized point (doc/design_review.rst, H1 to H6) found mean
+S21 under 12 dB on 5 of 20 samples at slow_hot, Q2 at 0.0935 V of
+collector-base voltage with HBTs at bcs and passives at wcs at 2.375 V and
+85 C, and a trim step printed too small. The repaired point changes the
+following and keeps the rest of 1.8.
+
+=================== ============================ ===================================
+Element             Resized point (1.8)          Repaired point
+=================== ============================ ===================================
+Q2                  one Nx=4                     one Nx=10, Vbe2 about 24 mV lower
+VCAS1               string tap, 0.72 of VCC-Vbe  Vbe multiplier, 2.24 Vbe of QM
+VCAS2               same string                  own string over one diode, 0.735
+Tier-1 collector    on OUT1                      through Lcc 0.31 nH, 120 ohm across
+Rint (each half)    rppd, 82 ohm                 rppd and rsil in parallel, 83.4 ohm
+Lm (each half)      0.27 nH                      0.155 nH
+Cc                  400 fF                       414 fF
+Lin1, Lin2          0.21, 0.23 nH                0.209, 0.179 nH
+Rout, Lo1, Lo2      89 ohm, 0.09, 0.165 nH       94.8 ohm, 0.092, 0.188 nH
+VCC decoupling      5.4 pF behind 10 ohm, 0.6 pF three 5.4 pF behind 10 ohm, 0.6 pF
+=================== ============================ ===================================
+
+VCAS1 must fall with temperature as fast as Vbe1 + Vbe2 rises at a fixed
+OUT1, about -1.3 mV/K, while a tap of VCC - Vbe gives about -0.55 mV/K. The
+multiplier gives about -1.4 mV/K and holds its level over the resistor
+corners, because R1 and R2 are the same rppd. The rsil share gives Rint
++440 ppm/K, so the tier-1 gain rises with temperature against the fall of
+S21 at 85 C and 2.375 V. Lcc parts the larger Q2 collector from OUT1 and
+peaks it, and the 120 ohm across Lcc is what keeps the input stable (1.15).
+``python3 -m mssda.sizing`` prints the point, with OUT1 near 63 GHz at a Q
+of 0.73 and OUT1C near 53 GHz.
+
+The figures at the trimmed code are given in the following table, from
+``signoff sim signoff/mssda.toml amp stab vce power`` at the five corners
+(schematic). The crossings are in section 5.
+
+=========== ==== ===== ===== ===== ===== ====== ====== ====== ======
+Corner      Code Tone  Mean  Flat  NF    S11    S22    K min  Pdc
+                 dB    dB    dB    dB    dB     dB            mW
+=========== ==== ===== ===== ===== ===== ====== ====== ====== ======
+tt          12   13.13 13.23 0.56  4.38  -8.93  -8.36  68.3   34.6
+slow        13   12.98 12.75 0.55  4.19  -8.28  -8.12  87.2   31.3
+fast        11   13.09 13.51 1.61  4.69  -9.68  -8.54  52.6   44.3
+slow_hot    13   13.06 12.65 1.24  5.17  -8.24  -8.12  85.4   42.3
+fast_cold   11   12.98 13.50 2.15  3.73  -9.52  -8.52  48.5   32.8
+=========== ==== ===== ===== ===== ===== ====== ====== ====== ======
+
+The power column is bench ``power`` at code 31, at tt and at 2.625 V for
+the other corners. The least collector-base voltage at 2.375 V is 0.149 V
+(slow, bench ``vce``), the largest Vce at 2.625 V is 1.39 V settled, 1.46 V
+with the reference off and 1.47 V over the 0.2 us power-up (benches ``vce``
+and ``power``). The group-delay variation, a stretch row, rose from 4.8 to
+10.2 ps at fast_cold with the series peaking.
+
+The trim step is the S21 slope against the log of the tier-2 current times
+ln((11 + c)/(10 + c)) for code c. ``mssda.sizing`` prints 0.78 dB from the
+table's gm alone for code 0 to 1, while a sweep of all 32 codes at tt gives
+0.82 dB on the repaired point (0.915 dB on the resized point, in the review),
+because the fT of Q3 and Q4 also rises with current (scratch run). From code
+4 up every step is 0.58 dB or less at tt and at the fast process, so over
+the window the trim uses (section 5) the best code lies within 0.3 dB.
+
+The repair took three attempts, each judged on scratch runs at the five
+corners and the crossings with the trim emulated at 27 C and 2.5 V.
+
+1. An optimiser over the lines, with Q2 at Nx=10, Lcc in the tier-1
+   collector and the warmer Rint, raised the slow_hot mean to 12.51 dB with
+   fast_cold flatness 1.93 dB. Bench ``stab`` then found the input negative
+   near 50 GHz (1.15), and bench ``amp`` a group-delay variation of 52 ps
+   (1.16).
+2. A second string for VCAS1 over two diodes, fitted to the headroom window
+   at eleven corners, left 15 mV outside it, because two diodes at 0.3 mA
+   give only -1.22 mV/K here. The Vbe multiplier left at least 14 mV inside
+   every window with three sigma of mismatch taken off.
+3. The 120 ohm across Lcc, the damped decoupling, and a retune of Lm, Lcc
+   and Cc gave the point above, with the slow_hot mean at 12.65 dB.
+
+1.14 Two-diode string for VCAS1
+-------------------------------
+A tap over two diodes, VCAS1 = 2 Vbe + k (VCC - 2 Vbe), gives at most the
+tempco of 2 Vbe, which at 0.3 mA is -1.22 mV/K in the kit's model, less the
+share of the resistor tap. Fitted at eleven corners, the best string still
+missed the cold and hot windows by 15 mV. A Vbe multiplier gains its ratio
+on the tempco and replaced it.
+
+1.15 Input turned negative by series peaking
+--------------------------------------------
+With Lcc alone in the tier-1 collector, S11 rose to +3.5 dB near 50 GHz at
+tt and +6.2 dB at fast_cold, and Rollett K fell to -151 (scratch runs at code
+12, bench ``stab`` at every code). The inductive load on the Q2 collector,
+through Q2's base impedance, turns its emitter negative, and Q1's Cbc
+carries that to the input. A rppd across Lcc damps it. 150 ohm left K at 37
+over 20 GHz at fast_cold, 220 ohm only 3.6, and 120 ohm was taken, which
+gives K of 76 at the crossing with HBTs at bcs at code 31.
+
+1.16 Group delay from undamped decoupling
+-----------------------------------------
+Two 5.4 pF capacitors placed directly on VCCL raised the mean S21, but they
+resonate with the supply feed near 2 GHz, where S21 peaked 0.5 dB and the
+group-delay variation reached 53 ps (scratch runs, tt). Each now has 10 ohm
+in series, as the first decoupling capacitor has (1.5), which gives 9 ps
+and a flat low band.
+
+1.17 Multiplier Vce during the supply ramp
+------------------------------------------
+With 900 ohm in the collector of QM, its Vce was 1.43 V settled at 2.625 V
+but 1.80 V during the supply ramp (bench ``power`` at slow), while QM
+carried almost no current and the resistor dropped nothing. A
+diode-connected npn13G2 in its place drops a Vbe at any current, so QM stays
+near 1.1 V and vce_power_up is 1.47 V at fast.
 
 2. Bias and trim DAC
 ====================
@@ -803,15 +920,16 @@ Bench ``vce`` reads every device at codes 0 and 31 once the supply ramp has
 settled. Voltages are node voltages. The currents of Q2 and Q4 are taken from
 the line and route inductor branches, and those of Q1 and Q3 from their
 cascode's emitter current less the body current of the midpoint bleed. The
-references and the divider diode are read by instance. The card of npn13G2
-is valid for Ic below 3 mA an emitter, Vbe from 0.65 to 0.96 V and Vce from
-0.4 to 2.0 V. Rows card_ic, card_vbe_max, card_vbe_min and card_vce_min hold
+references and the divider devices (QD, QM and QC) are read by instance.
+The card of npn13G2 is valid for Ic below 3 mA an emitter, Vbe from 0.65 to
+0.96 V and Vce from 0.4 to 2.0 V. Rows card_ic, card_vbe_max, card_vbe_min and card_vce_min hold
 these bounds at every corner (G2), and row vcb_min holds the collector-base
-voltage of Q1 to Q4 at 0.1 V or more at slow and slow_hot (G1).
+voltage of Q1 to Q4 at 0.1 V or more at every corner at 2.375 V (G1, H3).
 
-The worst figure of codes 0 and 31 at each corner's own supply is given in
-the following table, from ``signoff sim signoff/mssda.toml vce --corner C``
-at each corner C. The device that sets it is given in parentheses.
+The worst figure of codes 0 and 31 at each corner's own supply on the
+repaired point is given in the following table, from ``signoff sim
+signoff/mssda.toml vce`` at the five corners. The device that sets it is
+given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -823,52 +941,52 @@ at each corner C. The device that sets it is given in parentheses.
      - Least Vbe (V)
      - Least Vce (V)
    * - tt, 2.5 V
-     - 0.250 (Q1)
-     - 1.557 (Q2)
-     - 0.899 (Q2)
-     - 0.771 (Qr2)
-     - 0.772 (Qr2)
+     - 0.204 (Q1)
+     - 1.528 (Q4)
+     - 0.898 (Q4)
+     - 0.760 (Qr2)
+     - 0.762 (Qr2)
    * - slow, 2.375 V
-     - 0.093 (Q1)
-     - 1.290 (Q2)
-     - 0.940 (Q2)
-     - 0.822 (Qr2)
-     - 0.823 (Qr2)
+     - 0.149 (Q2)
+     - 1.273 (Q4)
+     - 0.939 (Q4)
+     - 0.812 (Qr2)
+     - 0.814 (Qr2)
    * - fast, 2.625 V
-     - 0.351 (Q2)
-     - 1.903 (Q2)
-     - 0.849 (Q2)
-     - 0.707 (Qr2)
-     - 0.708 (Qr2)
+     - 0.227 (Q1)
+     - 1.878 (Q4)
+     - 0.847 (Q4)
+     - 0.693 (Qr2)
+     - 0.695 (Qr2)
    * - slow_hot, 2.375 V
-     - 0.168 (Q1)
-     - 1.793 (Q2)
-     - 0.890 (Q2)
-     - 0.724 (Qr2)
-     - 0.728 (Qr2)
+     - 0.161 (Q1)
+     - 1.746 (Q4)
+     - 0.887 (Q4)
+     - 0.711 (Qr2)
+     - 0.718 (Qr2)
    * - fast_cold, 2.625 V
-     - 0.319 (Q1)
-     - 1.361 (Q2)
-     - 0.908 (Q2)
-     - 0.809 (Qr2)
-     - 0.810 (Qr2)
+     - 0.235 (Q1)
+     - 1.355 (Q4)
+     - 0.908 (Q4)
+     - 0.800 (Qr2)
+     - 0.801 (Qr2)
 
 Vbe is the terminal voltage, as in the card's forward Gummel measurement. It
-includes the drop on the emitter and base resistances, which put the
-terminal Vbe of Q2 60 mV above the junction voltage that ngspice reports for
-it (scratch run at slow_hot and 2.625 V). Q2 carries the largest current an
-emitter at every corner, and at slow its Vbe lies 20 mV under the card's
-bound.
+includes the drop on the emitter and base resistances. With ten emitters Q2
+carries 0.64 mA each, and Q4 at code 31 now carries the largest current an
+emitter and the largest Vbe, 21 mV under the card's bound at slow. At 2.375 V
+the least collector-base voltage is 0.179 V at tt, 0.183 V at fast and
+0.194 V at fast_cold.
 
 6.2 Q1 collector-base voltage at slow
 -------------------------------------
-At slow and code 31, Q1 has 0.093 V between collector and base, against
-0.1 V (bench ``vce``). At -20 C Q2 needs 0.940 V of Vbe at 1.29 mA an emitter
-and Q1 needs 0.876 V, while VCAS1 sits at 1.909 V. The divider tap follows the
-diode's Vbe at 0.24 mA rather than that of Q2, so the margin shrinks in the
-cold. The fix belongs to the tier resizing, which gives Q2 four emitters for a
-lower Vbe and re-splits VCAS1 (G1). Until then the row stands in
-``signoff/pending``.
+On the first cut, at slow and code 31, Q1 had 0.093 V between collector and
+base, against 0.1 V (bench ``vce``). At -20 C Q2 needed 0.940 V of Vbe at
+1.29 mA an emitter and Q1 0.876 V, while the divider tap followed a diode at
+0.24 mA and sat at 1.909 V. The resized point gave Q2 four emitters and
+re-split the taps, and the review then found Q2 short with the HBTs at bcs
+and the passives at wcs (H3). The repaired point takes VCAS1 from a 2.24 Vbe
+multiplier and gives Q2 ten emitters (1.13), which leaves 0.149 V at slow.
 
 6.3 Emitter sharing
 -------------------
@@ -893,8 +1011,9 @@ voltages, with the card's Rth scaled by 0.95 and 1.05 and no area draw.
 d(ln Ic)/d(scale) at a scale of 1 is G/(1 - G).
 
 The largest emitter power, its rise and G at code 31, where Q3 carries most,
-are given in the following table (``signoff sim signoff/mssda.toml emitters
---corner C`` at each corner C, no mismatch).
+are given in the following table for the repaired point (``signoff sim
+signoff/mssda.toml emitters --corner C --samples 0`` at each corner C, no
+mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -907,61 +1026,57 @@ are given in the following table (``signoff sim signoff/mssda.toml emitters
      - Q3 rise (K)
      - Q3 G
    * - tt
-     - 0.408
-     - 4.63
-     - 0.098
-     - 0.137
-     - 1.55
-     - 0.048
-   * - slow
-     - 0.302
-     - 3.43
-     - 0.078
-     - 0.102
-     - 1.16
-     - 0.041
-   * - fast
-     - 0.554
-     - 6.29
-     - 0.121
-     - 0.185
-     - 2.10
-     - 0.057
-   * - slow_hot
-     - 0.427
-     - 4.85
-     - 0.079
-     - 0.146
-     - 1.65
-     - 0.041
-   * - fast_cold
-     - 0.381
-     - 4.33
-     - 0.118
-     - 0.127
-     - 1.44
+     - 0.746
+     - 8.47
+     - 0.130
+     - 0.165
+     - 1.87
      - 0.056
+   * - slow
+     - 0.632
+     - 7.18
+     - 0.115
+     - 0.123
+     - 1.40
+     - 0.047
+   * - fast
+     - 0.873
+     - 9.91
+     - 0.144
+     - 0.225
+     - 2.56
+     - 0.067
+   * - slow_hot
+     - 0.818
+     - 9.28
+     - 0.108
+     - 0.179
+     - 2.03
+     - 0.048
+   * - fast_cold
+     - 0.672
+     - 7.63
+     - 0.157
+     - 0.153
+     - 1.73
+     - 0.064
 
 Both devices dissipate most at fast (ff, 85 C, 2.625 V), so the two rows run
 their 20 mismatch samples there. The card gives an Nx=1 npn13G2 an Rth of
-3.26 K/mW x 4^0.9 = 11.35 K/mW, which with 0.554 mW makes the 6.29 K rise of
-a Q1 emitter. G = 0.121 then means that Ic rises by 1.9 %/K at fixed Vbe. In
-Q3 it rises by 2.7 %/K, because its lower current leaves less degeneration by
-the emitter resistance.
+3.26 K/mW x 4^0.9 = 11.35 K/mW, which with 0.873 mW makes the 9.9 K rise of
+a Q1 emitter at 6.4 mA. G = 0.144 then means that Ic rises by about 1.5 %/K
+at fixed Vbe.
 
 The limit of 1.6 is set from the area draw and G. Over 20 samples the largest
 share from the area draw alone has a median of 1.25 and a 99th percentile of
 1.36 for 8 emitters, and 1.26 and 1.37 for 10 (scratch calculation, 50,000
 sets of 20 Gaussian draws). The limit passes that 99th-percentile draw for G
 up to 0.38, which covers the loop gain near 0.3 that the review of the
-revised direction estimated for Q1 at higher current. On the present samples,
-whose area shares reach 1.259 in Q1 and 1.282 in Q3, the rows fail once G
-exceeds 0.57 and 0.53, about half the loop gain of 1 at which an emitter
-runs away.
+revised direction estimated for Q1 at higher current.
 
-The 20 samples at fast are summarized in the following table, from
-``signoff sim signoff/mssda.toml emitters --corner fast --samples 20``. Both
-rows are met.
+The 20 samples at fast on the repaired point are summarized in the following
+table, from ``signoff sim signoff/mssda.toml emitters --corner fast
+--samples 20``. Both rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -972,15 +1087,15 @@ rows are met.
      - Share with the loop
      - Worst sample
    * - Q1
-     - 1.085 to 1.259
-     - 0.112 to 0.125
-     - 1.097 to 1.294
-     - 8
+     - 1.057 to 1.225
+     - 0.138 to 0.150
+     - 1.067 to 1.264
+     - 20
    * - Q3
-     - 1.047 to 1.282
-     - 0.053 to 0.060
-     - 1.050 to 1.300
-     - 15
+     - 1.067 to 1.348
+     - 0.064 to 0.069
+     - 1.072 to 1.372
+     - 4
 
 6.4 Line-node budget
 --------------------
@@ -1081,7 +1196,110 @@ at tt, slow_hot and fast_cold.
      - 13.2
      - 12.5
 
-At tt the pin totals agree with the tier benches, which load the cells
+The same budget for the repaired point of 1.13, where the tier-1 collector
+OUT1C sits behind Lcc and the intermediate line node OUT1 carries tier 2
+alone, is given in the following table, in fF, from the same command on
+the committed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Contribution
+     - tt
+     - slow_hot
+     - fast_cold
+   * - IN1
+     - Q1, nine emitters
+     - 84.5
+     - 95.9
+     - 74.6
+   * -
+     - Cpk
+     - 2.4
+     - 2.6
+     - 2.1
+   * -
+     - Wire in the input tier
+     - 3.0
+     - 3.0
+     - 3.0
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 97.8
+     - 109.5
+     - 87.7
+   * - OUT1C
+     - Q2 collector, Nx=10
+     - 22.8
+     - 25.6
+     - 20.5
+   * -
+     - Wire in the input tier
+     - 2.0
+     - 2.0
+     - 2.0
+   * -
+     - Wire in the top level
+     - 4.0
+     - 4.0
+     - 4.0
+   * -
+     - Total
+     - 28.8
+     - 31.6
+     - 26.5
+   * - OUT1
+     - Q3 through Cc, with RB2 and its wire
+     - 71.1
+     - 81.1
+     - 61.2
+   * -
+     - Cc bottom plate
+     - 3.9
+     - 3.9
+     - 3.9
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 83.0
+     - 93.0
+     - 73.1
+   * - OUT2
+     - Q4 collector
+     - 2.8
+     - 3.2
+     - 2.5
+   * -
+     - Wire in the output tier
+     - 2.0
+     - 2.0
+     - 2.0
+   * -
+     - Wire in the top level
+     - 8.0
+     - 8.0
+     - 8.0
+   * -
+     - Total
+     - 12.8
+     - 13.2
+     - 12.5
+
+The tier benches at tt give 91.0 fF at the input of the input tier, 25.5 fF
+at its output and 75.0 fF at the input of the output tier, against 89.8,
+24.8 and 75.0 fF from the pins here less the top-level wire.
+
+On the first cut the pin totals agree with the tier benches, which load the cells
 differently (``signoff sim signoff/mssda.toml tier_in --corner tt`` and
 ``tier_out``). The input tier gives 94.6 fF at its input against 94.9 fF and
 7.4 fF at its output against 7.5 fF, and the output tier 87.6 fF at its input

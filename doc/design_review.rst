@@ -224,3 +224,74 @@ given in the following table.
        process corner and crossing (design notes 1.11).
      - Benches ``amp`` and ``trim`` at the crossings (``make crossings``),
        trim rows on three further seeds
+
+4. Review of the resizing
+=========================
+
+The resized point was reviewed before it was adopted, by a reader who had
+only the specification, the changed plan and the candidate netlists and who
+ran concrete cases on the schematic with the kit's corner and mismatch
+libraries. Each finding, its fix and the test or run that covers it are given
+in the following table. The repaired point is design notes 1.13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At slow_hot, trimmed at 27 C and 2.5 V, mean S21 was 11.96 to
+       11.99 dB on 5 of 20 mismatch samples, 12.26 dB nominal. S21 at
+       10 GHz fell 0.24 to 0.31 dB from the trim conditions and the mean
+       sat 0.50 to 0.73 dB below it.
+     - Blocks s21_mean
+     - Rint of rppd and rsil in parallel for +440 ppm/K, Lcc with 120 ohm
+       across it in the tier-1 collector, Q2 of 10 emitters, and a retune
+       of the lines. The slow_hot mean is 12.65 dB nominal.
+     - Row s21_mean at every corner (bench ``amp``), the crossings
+       (``make crossings``) and the seed runs of design notes 5.4
+   * - H2
+     - On the same samples flatness reached 2.76 dB and S11 -7.56 dB,
+       against targets of 2.4 and -8 dB.
+     - Costs margin
+     - The same change. Flatness at slow_hot is 1.24 dB nominal.
+     - Rows s21_flatness and s11 at every corner and crossing
+   * - H3
+     - With HBTs at bcs and passives at wcs at 2.375 V and 85 C, Q2 kept
+       0.0935 V of collector-base voltage nominal and 0.046 V with
+       mismatch. At slow_hot it fell to 0.069 V with mismatch.
+     - Breaks the headroom rule
+     - VCAS1 from a 2.24 Vbe multiplier of its own, which falls about
+       1.4 mV/K, and Q2 of 10 emitters. The own row now reads every corner
+       at 2.375 V.
+     - Own row vcb_min (bench ``vce``) at every corner at 2.375 V, and at
+       the crossings
+   * - H4
+     - A supply ramp of 10 ns took Q2 to 1.81 V of Vce and Q4 to 1.70 V
+       (3 ns, 2.34 V), through the cascode-base bypasses.
+     - Breaks the Vce rule
+     - The datasheet states a least VCC rise time of 0.2 us, the ramp of
+       bench ``power``. The bypasses stay, because they hold the cascode
+       bases at RF.
+     - Row vce_power_up (bench ``power``, 0.2 us ramp) at every corner
+   * - H5
+     - Fast process, sample 2, code 8, 27 C, 2.5 V: the operating point
+       failed through gmin and source stepping (1 of 3200 sweep runs).
+     - Blocks a row on that sample
+     - Every npn13G2 thermal node starts at no rise inside its cell, the
+       testbench starts the bias nodes near the solution, and supply-ramp
+       decks start unpowered with uic (design notes 5.3).
+     - The operating-point scan and the seed runs of design notes 5.3 and
+       5.4
+   * - H6
+     - The largest trim step is 0.915 dB at tt (code 0 to 1), while the
+       sizing script printed 0.78 dB.
+     - Costs margin
+     - The sizing script labels its figure as the gm step alone, and the
+       design notes give the simulated step and the code window that the
+       trim uses (1.13).
+     - Rows trim_process and trim_mismatch (bench ``trim``)

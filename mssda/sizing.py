@@ -193,7 +193,7 @@ def print_bipolar(npn):
            "gm mS", "gm ext mS", "1/gm ext", "Cin fF"], rows)
     peak, current = npn.peak_ft()
     print(f"Peak fT {peak:.0f} GHz at {current * 1e3:.2f} mA per emitter. gm ext is Re(y21) and includes re.")
-    print("Q2 is one Nx=4 instance and Q4 one Nx=1 instance, so their rows are per device at the same density.")
+    print("Q2 is one Nx=10 instance and Q4 one Nx=1 instance, so their rows are per device at the same density.")
 
 
 def print_mirrors(npn):
@@ -361,9 +361,11 @@ def print_gain(npn):
         gm = Q3_EMITTERS * npn.at(tier2_current(code) / Q3_EMITTERS, "gm_ext_ms") * 1e-3
         span.append(db(gm / gm2))
     step = db(npn.at(tier2_current(1) / Q3_EMITTERS, "gm_ext_ms") / npn.at(tier2_current(0) / Q3_EMITTERS, "gm_ext_ms"))
-    print(f"Trim reach about code {CENTRE_CODE}: {span[0]:+.2f} / {span[1]:+.2f} dB, largest step {step:.2f} dB (code 0 to 1).")
+    print(f"Trim reach about code {CENTRE_CODE} from gm alone: {span[0]:+.2f} / {span[1]:+.2f} dB, "
+          f"largest gm step {step:.2f} dB (code 0 to 1).")
     print("Gm is Re(y21) of the table. The Cc division holds the Q3 input as the tier bench measures it,")
-    print("with its Miller part, and the input node is left out.")
+    print("with its Miller part, and the input node is left out. The simulated step is larger, because the")
+    print("fT of Q3 and Q4 rises with current too (0.82 dB from code 0 to 1 at tt, design notes 1.13).")
 
 
 def main(argv=None):

@@ -1,9 +1,10 @@
 # M-SSDA macro
 
-The M-SSDA is a hard macro on IHP SG13G2 that gives 13 dB of trimmed, flat
-50-ohm gain from 1 to 32 GHz with a noise figure below 6 dB. It sits at the
-front of a broadband acquisition chip, ahead of the sampler, and runs from one
-2.5 V supply (2.375 to 2.625 V, -20 to 85 C).
+The M-SSDA is a hard macro on IHP SG13G2 designed to give 13 dB of trimmed,
+flat 50-ohm gain from 1 to 32 GHz with a noise figure below 6 dB. It sits at
+the front of a broadband acquisition chip, ahead of the sampler, and runs
+from one 2.5 V supply (2.375 to 2.625 V, -20 to 85 C). The rows that are
+still open are listed in section 1.
 
 It is a two-tier matrix single-stage distributed amplifier. Two npn13G2
 cascode tiers share one intermediate artificial line, whose impedance is
@@ -15,7 +16,9 @@ output tier runs below unity gain and carries a 5-bit current trim.
              Lin1          Lin2
 RFIN ----+--^^^^---+---^^^^---Rtin-- VB1
                    |
-              [tier_in]   Q1 CE (8 emitters) + Q2 CB, Cpk
+              [tier_in]   Q1 CE (9 emitters) + Q2 CB, Cpk
+                   | OUT1C
+                   Lcc || Rcc          series peaking
                    | OUT1
 VCC --Rint--^^^^---+---^^^^--Rint-- VCC      intermediate line
                    |
@@ -25,7 +28,7 @@ VCC --Rout--^^^^---+---^^^^------------ RFOUT
            Lo1           Lo2
 
 IREF -> [bias] -> VB1, VB2, VGP     TRIM[4:0], VGP -> [trim_dac] -> I2 -> [bias]
-VCC  -> [divider] -> VCAS1, VCAS2
+VCC  -> [divider] -> VCAS1 (Vbe multiplier), VCAS2 (string)
 ```
 
 ## 1 Results
@@ -76,6 +79,10 @@ The pins of the macro are listed in the following table.
 | VSS | ground | 0 V | Ground and substrate |
 | IREF | input | about VCC - 1.1 V | PTAT reference current, 100 uA at 27 C, sunk from the pin |
 | TRIM4 to TRIM0 | input | 0 or VCC | Static trim code, a high pin sets its bit |
+
+The supply must rise from 0 V to its final level in 0.2 us or more. A faster
+ramp drives the cascode bases through their bypass capacitors ahead of the
+supply and takes Vce of Q2 and Q4 past 1.5 V (1.81 V for Q2 at 10 ns).
 
 ## 3 Files
 
