@@ -76,13 +76,13 @@ Xdut     rfin rfout vcc 0 iref trim4 trim3 trim2 trim1 trim0 mssda
 * with uic and needs no start.
 
 .if (ramp == 0)
-.nodeset v(iref)=1.40 v(xdut.vgp)=1.40 v(xdut.vb1r)=0.86 v(xdut.vb1)=0.86
-+        v(xdut.xbias.br1)=0.86 v(xdut.vb2r)=0.79 v(xdut.vb2)=0.79 v(xdut.i2)=0.86
+.nodeset v(iref)={vdd-1.12} v(xdut.vgp)={vdd-1.12} v(xdut.vb1r)=0.86 v(xdut.vb1)=0.86
++        v(xdut.xbias.br1)=0.86 v(xdut.vb2r)=0.79 v(xdut.vb2)=0.79 v(xdut.i2)={0.80+0.005*code}
 +        v(xdut.xtier2.b3)=0.78 v(xdut.xbias.br2)=0.78 v(rfin)=0.86 v(xdut.in1)=0.86
 +        v(xdut.trm1)=0.86 v(xdut.xdiv.vd)=0.87 v(xdut.xdiv.vm)=0.85
-+        v(xdut.xdiv.vq)=1.05 v(xdut.vcas1r)=1.91 v(xdut.vcas1)=1.91
-+        v(xdut.vcas2r)=2.07 v(xdut.vcas2)=2.07 v(xdut.xtier1.mid)=1.06
-+        v(xdut.xtier2.mid)=1.20 v(xdut.out1)=2.23 v(xdut.out1c)=2.22
++        v(xdut.xdiv.vq)=0.94 v(xdut.xdiv.vx)=1.79 v(xdut.vcas1r)=1.91 v(xdut.vcas1)=1.91
++        v(xdut.vcas2r)={0.87+0.735*(vdd-0.87)} v(xdut.vcas2)={0.87+0.735*(vdd-0.87)} v(xdut.xtier1.mid)=1.06
++        v(xdut.xtier2.mid)={1.23-0.0021*code} v(xdut.out1)={vdd-0.27} v(xdut.out1c)={vdd-0.28}
 .nodeset v(xdut.xdac.d4)={0.02 + 0.85*bit4} v(xdut.xdac.d3)={0.02 + 0.85*bit3}
 +        v(xdut.xdac.d2)={0.02 + 0.85*bit2} v(xdut.xdac.d1)={0.02 + 0.85*bit1}
 +        v(xdut.xdac.d0)={0.02 + 0.85*bit0}

@@ -83,7 +83,7 @@ XREP    REP     0       0       rppd w=0.5u l=19u b=0
 
 .nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xbias.br1)=0.86 v(VB2)=0.79
 +        v(xbias.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
-+        v(xdiv.vq)=1.05 v(VCAS1)=1.91 v(VCAS2)=2.07
++        v(xdiv.vq)=0.94 v(xdiv.vx)=1.79 v(VCAS1)=1.91 v(VCAS2)=2.07
 .nodeset v(CAS)=2.07 v(INX)=2.23 v(IN)=2.23 v(xdut.b3)=0.78 v(xdut.mid)=1.20
 +        v(OUT)=2.50 v(OUTX)=2.50
 +        v(xdac.d4)={0.02 + 0.85*floor(code/16)}

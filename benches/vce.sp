@@ -60,7 +60,7 @@ while case < 3
   let qr2 = v(xdut.vb2r)[last]
   let qd = v(xdut.xdiv.vd)[last]
   let qm = v(xdut.xdiv.vq)[last]
-  let qc = v(xdut.vcas1)[last] - qm
+  let qc = v(xdut.xdiv.vx)[last] - qm
   echo "case $&case: Q1 $&q1 Q2 $&q2 Q3 $&q3 Q4 $&q4 Qr1 $&qr1 Qr2 $&qr2 QD $&qd QM $&qm QC $&qc"
   let largest = max(max(max(q1, q2), max(q3, q4)), max(max(qr1, qr2), max(max(qd, qm), qc)))
   if case = 0

@@ -731,7 +731,138 @@ to 0.94 mA, the DAC current at code 31 (bench ``dac``) 393 to 556 uA with the
 smallest step ratio 1.0185, and the cascode bases (bench ``divider``) 1.87 to
 2.09 V for VCAS1.
 
-5.3 Operating point on a mismatch sample (F3)
+5.3 Repaired point at the crossings
+-----------------------------------
+The figures of the repaired point (design notes 1.13) are given in the
+following table, from ``make crossings JOBS=5`` (schematic). Rows with a
+supply in their own definition are read there, the others at the crossing's
+own supply. A blank cell is a figure that the run printed only as the worst
+of the five, which sits in the column given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - A
+     - B
+     - C
+     - D
+     - E
+   * - Code chosen at 27 C, 2.5 V
+     - printed
+     - 23
+     - 23
+     - 5
+     - 5
+     - 11
+   * - function, tone gain (dB)
+     - at least 12
+     - 12.94
+     - 12.82
+     - 13.09
+     - 12.98
+     - 12.80
+   * - s21_mean (dB)
+     - at least 12
+     - 12.96
+     - 13.01
+     - 13.11
+     - 13.11
+     - 13.20
+   * - s21_flatness (dB)
+     - at most 3
+     - 0.46
+     - 0.80
+     - 0.34
+     - 0.94
+     - 1.60
+   * - noise_figure (dB)
+     - at most 6
+     - 5.53
+     - 4.51
+     - 4.36
+     - 3.44
+     - 4.70
+   * - s11 (dB)
+     - at most -7
+     - -9.36
+     - -9.70
+     - -8.23
+     - -8.11
+     - -9.68
+   * - s22 (dB)
+     - at most -7
+     - -8.67
+     - -8.61
+     - -8.03
+     - -8.04
+     - -8.56
+   * - rollett_k, least
+     - at least 1
+     - 
+     - 
+     - 
+     - 27.7
+     - 
+   * - supply_power, code 31 (mW)
+     - at most 60
+     - 37.9
+     - 27.9
+     - 43.2
+     - 31.8
+     - 38.6
+   * - vce_max at 2.625 V (V)
+     - at most 1.5
+     - 
+     - 1.39
+     - 
+     - 
+     - 
+   * - vce_power_up at 2.625 V (V)
+     - at most 1.5
+     - 1.42
+     - 1.39
+     - 1.49
+     - 1.44
+     - 1.47
+   * - vcb_min at 2.375 V (V)
+     - at least 0.1
+     - 0.179
+     - 0.176
+     - 0.168
+     - 0.178
+     - 0.183
+   * - group_delay, stretch (ps)
+     - at most 10
+     - 11.74
+     - 11.33
+     - 6.81
+     - 6.66
+     - 10.00
+
+Every binding row holds at every crossing. The least Rollett K over all five
+is 27.7 (D), the largest Vce settled at 2.625 V 1.39 V (B), with the
+reference off 1.47 V (C), and every npn13G2 stays inside its card (largest
+Ic 1.86 mA an emitter, Vbe 0.693 to 0.940 V, least Vce 0.695 V). ic1_settled
+and function_tt are judged at tt only and read here as the bias intends
+(Ic1 5.29 to 7.58 mA), so ``make crossings`` exits non-zero on ic1_settled.
+Of the schematic targets the noise figure at A (5.53 dB against 5.6 dB) and
+S22 at C (-8.03 dB against -8 dB) are the closest. The stretch rows miss at
+A: the noise figure with 5.53 dB and the group-delay variation with 11.7 ps.
+
+The trim chooses code 23 at A and B and code 5 at C and D, with 8 codes to
+the top and 5 to the bottom. With the gain in dB linear in the log of the
+tier-2 current at about 9.5 dB a neper, the top code adds about 2.1 dB at A
+and B, and code 0 takes about 3.9 dB off at C and D, against a three-sigma
+spread before trim of about 1.6 dB (section 5.5).
+
+The block benches print their figures in ``build/crossings.log``. Ic1 (bench
+``tier_in``) reads 5.29 to 7.58 mA, Ic2 at code 12 (bench ``tier_out``) 0.63
+to 0.93 mA, the DAC current at code 31 (bench ``dac``) 1171 to 1657 uA with
+the smallest step ratio 1.025, and VCAS1 (bench ``divider``) 1.79 to 1.98 V.
+
+5.4 Operating point on a mismatch sample (F3)
 ---------------------------------------------
 Every operating point of the macro decks in the first cut fell back to
 dynamic gmin stepping, and the logs carried the VBIC note "The temperature
@@ -831,7 +962,7 @@ outputs brought the ten corners to 99 of 100 without mismatch, but at
 slow_hot 13 of 15 samples still stepped at code 4, so none was adopted. The
 transient benches vce and power take their first point with the supply at
 0 V, and that unpowered point steps, also at tt and also with the unit drains
-and VB1 started at zero. In each seed run of section 5.4, 20 of about 254
+and VB1 started at zero. In each seed run of the first cut, 20 of about 254
 ngspice logs still step. They are every macro deck at 85 C (the amp
 measurement at fast and slow_hot, the trim_held decks and stab), the dac
 block bench at fast and slow_hot, the unpowered first point of vce and power,
@@ -841,7 +972,7 @@ dac and divider) did not get the start and still step at the crossings,
 where ``make crossings`` after the change reproduced the figures of section
 5.2 within 5e-4 dB and 0.005 in Rollett K. The item stays open.
 
-5.4 Trim rows under other draws
+5.5 Trim rows under other draws
 -------------------------------
 The trim rows were run under three further draws of the mismatch samples,
 ``signoff run signoff/mssda.toml --seed N -j 2 --out build/cross-seedN`` for

@@ -253,7 +253,7 @@ in the following table. The repaired point is design notes 1.13.
        across it in the tier-1 collector, Q2 of 10 emitters, and a retune
        of the lines. The slow_hot mean is 12.65 dB nominal.
      - Row s21_mean at every corner (bench ``amp``), the crossings
-       (``make crossings``) and the seed runs of design notes 5.4
+       (``make crossings``) and the seed runs of design notes 5.5
    * - H2
      - On the same samples flatness reached 2.76 dB and S11 -7.56 dB,
        against targets of 2.4 and -8 dB.
@@ -284,9 +284,9 @@ in the following table. The repaired point is design notes 1.13.
      - Blocks a row on that sample
      - Every npn13G2 thermal node starts at no rise inside its cell, the
        testbench starts the bias nodes near the solution, and supply-ramp
-       decks start unpowered with uic (design notes 5.3).
-     - The operating-point scan and the seed runs of design notes 5.3 and
-       5.4
+       decks start unpowered with uic (design notes 5.4).
+     - The operating-point scan and the seed runs of design notes 5.4 and
+       5.5
    * - H6
      - The largest trim step is 0.915 dB at tt (code 0 to 1), while the
        sizing script printed 0.78 dB.

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from mssda.trim import CODE_MAX, FIXED_UNITS, UNIT_CURRENT
+
 TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 
 # ------------------------------------------------------------------------------
@@ -34,9 +36,6 @@ I1 = 27 * IREF
 # Self-heating and the Early effect lift Ic1 above 9/4 I1, as measured by the
 # power bench at tt (design notes 2.1 gives the cause).
 IC1 = 6.4e-3
-UNIT_CURRENT = IREF / 3
-FIXED_UNITS = 10
-CODE_MAX = 31
 CENTRE_CODE = 12
 CODES_SHOWN = (0, 4, 12, 20, 31)
 
@@ -64,9 +63,10 @@ VCE_LIMIT = 1.5
 VCB_LIMIT = 0.1
 
 # VCAS1 from a Vbe multiplier, VCAS2 from a string over one diode
-MULTIPLIER_RT = 740.0
-MULTIPLIER_R1 = 7030.0
-MULTIPLIER_R2 = 5690.0
+MULTIPLIER_RT = 735.7
+MULTIPLIER_RS = 150.0
+MULTIPLIER_R1 = 6632.0
+MULTIPLIER_R2 = 6088.0
 DIVIDER_CURRENT = 0.87e-3
 TAP2_RATIO = 0.735
 
@@ -264,12 +264,13 @@ def print_dac():
 def multiplier_vcas1(npn, vcc):
     ratio = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
     vcas1 = ratio * 0.85
-    for _ in range(20):
-        divider = vcas1 / (MULTIPLIER_R1 + MULTIPLIER_R2)
-        collector = (vcc - vcas1) / MULTIPLIER_RT - divider
+    for _ in range(40):
+        total = (vcc - vcas1) / MULTIPLIER_RT
+        top = vcas1 - total * MULTIPLIER_RS
+        collector = total - top / (MULTIPLIER_R1 + MULTIPLIER_R2)
         if collector <= 0:
             raise SizingError(f"the Vbe multiplier has no collector current at {vcc} V")
-        vcas1 = ratio * npn.at(collector, "vbe_v")
+        vcas1 = 0.5 * vcas1 + 0.5 * (ratio * npn.at(collector, "vbe_v") + total * MULTIPLIER_RS)
     return vcas1, collector
 
 
@@ -278,7 +279,8 @@ def print_divider(npn):
     title(f"Cascode bases (VCAS1 = {ratio:.3f} Vbe, VCAS2 string {DIVIDER_CURRENT * 1e3:g} mA at {VCC_NOMINAL} V)")
     diode = npn.at(DIVIDER_CURRENT, "vbe_v")
     total = (VCC_NOMINAL - diode) / DIVIDER_CURRENT
-    table(["element", "ohm"], [["VCC to VCAS1 (RT)", f"{MULTIPLIER_RT:.0f}"], ["VCAS1 to base (R1)", f"{MULTIPLIER_R1:.0f}"],
+    table(["element", "ohm"], [["VCC to VCAS1 (RT)", f"{MULTIPLIER_RT:.0f}"], ["VCAS1 to VX (RS)", f"{MULTIPLIER_RS:.0f}"],
+                               ["VX to base (R1)", f"{MULTIPLIER_R1:.0f}"],
                                ["base to VSS (R2)", f"{MULTIPLIER_R2:.0f}"],
                                ["VCC to VCAS2", f"{(1 - TAP2_RATIO) * total:.0f}"],
                                ["VCAS2 to diode", f"{TAP2_RATIO * total:.0f}"]])
@@ -297,9 +299,10 @@ def print_divider(npn):
                      f"{vcc - vcas2 + vbe4:.3f}"])
     table(["VCC", "IQM mA", "VCAS1", "Vcb Q1", "Vcb Q2", "Vce Q2", "VCAS2", "Vce Q3", "Vce Q4 c31"], rows)
     print(f"27 C, table Vbe: Q1 {vbe1:.3f}, Q2 {vbe2:.3f}, Q3 {vbe3:.3f}, Q4 at code 31 {vbe4:.3f}, diode {diode:.3f} V.")
-    print(f"VCAS1 follows {ratio:.2f} times the Vbe of QM, so it falls with temperature faster than Vbe1 + Vbe2")
-    print(f"rises at OUT1. Every Vcb of Q1 and Q2 must stay {VCB_LIMIT} V or more at {VCC_MIN} V and every Vce at")
-    print(f"{VCE_LIMIT} V or less at {VCC_MAX} V, over the corners (design notes 1.13).")
+    print(f"VCAS1 is {ratio:.2f} times the Vbe of QM plus the multiplier's current in RS, so it falls with")
+    print("temperature about as fast as Vbe1 + Vbe2 rises, and rises with VCC. Every Vcb of Q1 and Q2 must stay")
+    print(f"{VCB_LIMIT} V or more at {VCC_MIN} V and every Vce at {VCE_LIMIT} V or less at {VCC_MAX} V, over the corners")
+    print("with mismatch (design notes 1.13).")
 
 
 def node(inductance, capacitance, resistance):

@@ -10,7 +10,7 @@
 * The decoupling sits outside the drawn core. VCCL is the RF return of Rint
 * and Rout, so three 5.4 pF capacitors hold it low across the band, each
 * behind 10 ohm that damps its resonance with the supply feed (design notes
-* 1.5 and 1.13).
+* 1.5 and 1.16).
 
 * Estimated route inductance of the supply feed
 LRVCC   VCC     VCCL    {route}
@@ -41,7 +41,7 @@ LRVC2   VCAS2R  VCAS2   {route}
 * Input line
 * ------------------------------------------------------------------------------
 * Rtin 100 ohm, set by S11 at 1 GHz. Lin1 and Lin2 hold S11 at 32 GHz with
-* about 110 fF at IN1 (mssda.sizing, design notes 1.3).
+* about 100 fF at IN1 (mssda.sizing, design notes 1.3).
 
 XLIN1   RFIN    IN1     mssda_ind   ind=0.209n
 XLIN2   IN1     TRM1    mssda_ind   ind=0.179n
@@ -51,7 +51,7 @@ XTIER1  IN1     OUT1C   VCAS1   VSS     mssda_tier_in
 
 * Series peaking, parts the Q2 collector from the line node. The 120 ohm
 * damps Lcc, which otherwise turns the input negative near 50 GHz through the
-* Q2 cascode (design notes 1.13).
+* Q2 cascode (design notes 1.15).
 XLCC    OUT1C   OUT1    mssda_ind   ind=0.31n
 XRCC    OUT1C   OUT1    VSS         rppd w=2u l=0.656u b=0
 
