@@ -259,7 +259,7 @@ following and keeps the rest of 1.8.
 Element             Resized point (1.8)          Repaired point
 =================== ============================ ===================================
 Q2                  one Nx=4                     one Nx=10, Vbe2 about 24 mV lower
-VCAS1               string tap, 0.72 of VCC-Vbe  Vbe multiplier, 2.24 Vbe of QM
+VCAS1               string tap, 0.72 of VCC-Vbe  Vbe multiplier, 2.09 Vbe, 150 ohm RS
 VCAS2               same string                  own string over one diode, 0.735
 Tier-1 collector    on OUT1                      through Lcc 0.31 nH, 120 ohm across
 Rint (each half)    rppd, 82 ohm                 rppd and rsil in parallel, 83.4 ohm
@@ -271,8 +271,9 @@ VCC decoupling      5.4 pF behind 10 ohm, 0.6 pF three 5.4 pF behind 10 ohm, 0.6
 =================== ============================ ===================================
 
 VCAS1 must fall with temperature as fast as Vbe1 + Vbe2 rises at a fixed
-OUT1, about -1.3 mV/K, while a tap of VCC - Vbe gives about -0.55 mV/K. The
-multiplier gives about -1.4 mV/K and holds its level over the resistor
+OUT1, about -1.2 mV/K, while a tap of VCC - Vbe gives about -0.55 mV/K. The
+multiplier with RS in series gives -1.18 mV/K at the slow process and
++0.29 V/V of supply (scratch runs), and holds its level over the resistor
 corners, because R1 and R2 are the same rppd. The rsil share gives Rint
 +440 ppm/K, so the tier-1 gain rises with temperature against the fall of
 S21 at 85 C and 2.375 V. Lcc parts the larger Q2 collector from OUT1 and
@@ -358,6 +359,35 @@ but 1.80 V during the supply ramp (bench ``power`` at slow), while QM
 carried almost no current and the resistor dropped nothing. A
 diode-connected npn13G2 in its place drops a Vbe at any current, so QM stays
 near 1.1 V and vce_power_up is 1.47 V at fast.
+
+1.18 Headroom and start-up Vce with mismatch
+--------------------------------------------
+The review of the repaired point (J1, J2) ran 120 mismatch samples at the
+slow process and 2.375 V. With VCAS1 = 2.24 Vbe alone, the collector-base
+voltage of Q2 at -20 C had a mean of 0.147 V and a sigma of 16.8 mV, so mean
+less three sigma was 0.096 V, while Q1 kept 0.149 V there. At hbt bcs with
+passives wcs, 85 C and 2.625 V, the Vce of Q2 peaked at 1.4865 V over the
+0.2 us power-up, and 1.4999 V on one sample, because VCAS1 no longer rose
+with the supply. 150 ohm in series with the multiplier (RS) adds its
+current, which rises as the multiplier falls with temperature and as VCC
+rises. Re-centred on the same 120 samples (scratch runs, code 31), mean less
+three sigma is 0.128 V for Q2 and 0.117 V for Q1 at -20 C, and 0.118 V and
+0.117 V at 85 C. The power-up peak of Q2 is 1.453 V nominal and 1.475 V
+at most over 30 samples there, and 1.463 V at most at fast.
+
+1.19 S11 on mismatch samples at slow_hot
+----------------------------------------
+On 40 mismatch samples at slow_hot and code 12 the largest S11 up to
+32 GHz has a mean of -8.14 dB and a sigma of 0.52 dB, and one sample
+(seed 18) reaches -6.06 dB, past the -7 dB row (scratch runs of the
+committed netlists). S11 climbs from -11 dB at 20 GHz to -6 dB at 32 GHz
+on that sample, against -8.2 dB nominal, because the input node's cutoff
+sits near 40 GHz and a larger Q1 moves it down. Lin1 and Lin2 scaled by 0.9
+to 1.1 moved that sample by under 0.1 dB. Without Lcc it reads -7.29 dB and
+with Q2 of four emitters -6.82 dB, so the series peaking adds to it but is
+not its cause. Raising the cutoff needs Q1 split over two input-line
+sections, which is a change of plan, so the yield at this corner stays a
+known margin item (J4).
 
 2. Bias and trim DAC
 ====================

@@ -295,3 +295,69 @@ in the following table. The repaired point is design notes 1.13.
        design notes give the simulated step and the code window that the
        trim uses (1.13).
      - Rows trim_process and trim_mismatch (bench ``trim``)
+
+5. Review of the repair
+=======================
+
+The repaired point was reviewed in the same way before it was adopted, by a
+fresh reader with only the specification, the changed plan and the
+netlists. Each finding, its fix and the test or run that covers it are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Slow process, -20 C, 2.375 V, 120 mismatch samples: the
+       collector-base voltage of Q2 had a mean of 0.147 V and a sigma of
+       16.8 mV, so mean less three sigma was 0.096 V, and one sample gave
+       0.0985 V. Q1 kept 0.149 V at three sigma there.
+     - Breaks the headroom rule
+     - 150 ohm (RS) in series with the VCAS1 multiplier flattens VCAS1 to
+       about -1.2 mV/K and re-centres it, 25 mV lower at -20 C. On 120
+       samples mean less three sigma is now 0.117 V or more for Q1 and Q2
+       at -20 and 85 C (design notes 1.18).
+     - Own row vcb_min at every corner at 2.375 V (bench ``vce``), and the
+       120-sample scratch run of design notes 1.18
+   * - J2
+     - HBTs at bcs, passives at wcs, 85 C, 2.625 V, code 31, 0.2 us ramp:
+       the Vce of Q2 peaked at 1.4865 V nominal and 1.4999 V on one
+       sample, because VCAS1 no longer rose with the supply.
+     - Breaks the Vce rule
+     - RS gives VCAS1 +0.29 V/V of supply. The peak is now 1.453 V nominal
+       and 1.475 V at most over 30 samples (design notes 1.18).
+     - Row vce_power_up at every corner and crossing (bench ``power``)
+   * - J3
+     - Slow_hot, production trim, 20 samples: mean S21 12.18 to 12.67 dB,
+       below the 12.4 dB target on a strong tier-1 sample trimmed to a low
+       code. The row (12 dB) holds.
+     - Costs margin
+     - Not fixed. A retune of the peaking for the upper band trades
+       directly against fast_cold flatness, which has 0.25 dB left to its
+       target.
+     - Row s21_mean (bench ``amp``) and the seed runs of design notes 5.5
+   * - J4
+     - Slow_hot, S11 at 32 GHz on mismatch samples: -7.10 to -7.16 dB on
+       three of 20 (nominal -8.24 dB). On the committed draw order one of
+       40 samples at code 12 reaches -6.06 dB, past the -7 dB row, with a
+       mean of -8.14 dB and a sigma of 0.52 dB. The input node's cutoff sits
+       near 40 GHz, and a sample with a larger Q1 moves it down.
+     - Costs margin (the row is judged on the nominal corners)
+     - Not fixed. Lin1 and Lin2 scaled from 0.9 to 1.1 moved that sample
+       by under 0.1 dB, and without Lcc it still read -7.29 dB. Splitting
+       Q1 over two input-line sections would raise the cutoff and is left
+       for a change of plan.
+     - 40-sample S11 scan at slow_hot (design notes 1.19)
+   * - J5
+     - HBTs at wcs, passives at bcs, 85 C, 2.375 V, 20 samples: noise
+       figure 5.516 dB mean, 5.633 dB at most (target 5.6 dB). The row
+       (6 dB) holds.
+     - Costs margin
+     - Not fixed. The target is met on the nominal crossing (5.53 dB).
+     - Row noise_figure at the crossings (``make crossings``)
