@@ -282,24 +282,24 @@ peaks it, and the 120 ohm across Lcc is what keeps the input stable (1.15).
 of 0.73 and OUT1C near 53 GHz.
 
 The figures at the trimmed code are given in the following table, from
-``signoff sim signoff/mssda.toml amp stab vce power`` at the five corners
-(schematic). The crossings are in section 5.
+``signoff sim signoff/mssda.toml amp stab vce power`` at the five corners on
+commit 6a3a936 (schematic). The crossings are in section 5.
 
 =========== ==== ===== ===== ===== ===== ====== ====== ====== ======
 Corner      Code Tone  Mean  Flat  NF    S11    S22    K min  Pdc
                  dB    dB    dB    dB    dB     dB            mW
 =========== ==== ===== ===== ===== ===== ====== ====== ====== ======
-tt          12   13.13 13.23 0.56  4.38  -8.93  -8.36  68.3   34.6
-slow        13   12.98 12.75 0.55  4.19  -8.28  -8.12  87.2   31.3
-fast        11   13.09 13.51 1.61  4.69  -9.68  -8.54  52.6   44.3
-slow_hot    13   13.06 12.65 1.24  5.17  -8.24  -8.12  85.4   42.3
-fast_cold   11   12.98 13.50 2.15  3.73  -9.52  -8.52  48.5   32.8
+tt          12   13.13 13.23 0.56  4.38  -8.94  -8.36  68.4   34.6
+slow        13   12.97 12.74 0.56  4.19  -8.28  -8.12  87.3   31.3
+fast        11   13.12 13.53 1.62  4.68  -9.69  -8.54  52.6   44.3
+slow_hot    13   13.06 12.65 1.24  5.17  -8.24  -8.12  85.5   42.3
+fast_cold   11   12.98 13.51 2.15  3.73  -9.52  -8.52  48.4   32.8
 =========== ==== ===== ===== ===== ===== ====== ====== ====== ======
 
 The power column is bench ``power`` at code 31, at tt and at 2.625 V for
-the other corners. The least collector-base voltage at 2.375 V is 0.149 V
-(slow, bench ``vce``), the largest Vce at 2.625 V is 1.39 V settled, 1.46 V
-with the reference off and 1.47 V over the 0.2 us power-up (benches ``vce``
+the other corners. The least collector-base voltage at 2.375 V is 0.145 V
+(slow, bench ``vce``), the largest Vce at 2.625 V is 1.39 V settled, 1.43 V
+with the reference off and 1.44 V over the 0.2 us power-up (benches ``vce``
 and ``power``). The group-delay variation, a stretch row, rose from 4.8 to
 10.2 ps at fast_cold with the series peaking.
 
@@ -358,7 +358,7 @@ With 900 ohm in the collector of QM, its Vce was 1.43 V settled at 2.625 V
 but 1.80 V during the supply ramp (bench ``power`` at slow), while QM
 carried almost no current and the resistor dropped nothing. A
 diode-connected npn13G2 in its place drops a Vbe at any current, so QM stays
-near 1.1 V and vce_power_up is 1.47 V at fast.
+near 1.1 V, and vce_power_up was 1.47 V at fast (1.44 V with RS, 1.18).
 
 1.18 Headroom and start-up Vce with mismatch
 --------------------------------------------
@@ -1089,7 +1089,8 @@ voltage of Q1 to Q4 at 0.1 V or more at every corner at 2.375 V (G1, H3).
 
 The worst figure of codes 0 and 31 at each corner's own supply on the
 repaired point is given in the following table, from ``signoff sim
-signoff/mssda.toml vce`` at the five corners. The device that sets it is
+signoff/mssda.toml vce`` at the five corners on commit 6a3a936. The device
+that sets it is
 given in parentheses.
 
 .. list-table::
@@ -1102,31 +1103,31 @@ given in parentheses.
      - Least Vbe (V)
      - Least Vce (V)
    * - tt, 2.5 V
-     - 0.204 (Q1)
+     - 0.201 (Q1)
      - 1.528 (Q4)
      - 0.898 (Q4)
      - 0.760 (Qr2)
      - 0.762 (Qr2)
    * - slow, 2.375 V
-     - 0.149 (Q2)
+     - 0.145 (Q1)
      - 1.273 (Q4)
      - 0.939 (Q4)
      - 0.812 (Qr2)
      - 0.814 (Qr2)
    * - fast, 2.625 V
-     - 0.227 (Q1)
+     - 0.259 (Q1)
      - 1.878 (Q4)
      - 0.847 (Q4)
      - 0.693 (Qr2)
      - 0.695 (Qr2)
    * - slow_hot, 2.375 V
-     - 0.161 (Q1)
+     - 0.154 (Q1)
      - 1.746 (Q4)
      - 0.887 (Q4)
      - 0.711 (Qr2)
      - 0.718 (Qr2)
    * - fast_cold, 2.625 V
-     - 0.235 (Q1)
+     - 0.241 (Q1)
      - 1.355 (Q4)
      - 0.908 (Q4)
      - 0.800 (Qr2)
@@ -1136,8 +1137,8 @@ Vbe is the terminal voltage, as in the card's forward Gummel measurement. It
 includes the drop on the emitter and base resistances. With ten emitters Q2
 carries 0.64 mA each, and Q4 at code 31 now carries the largest current an
 emitter and the largest Vbe, 21 mV under the card's bound at slow. At 2.375 V
-the least collector-base voltage is 0.179 V at tt, 0.183 V at fast and
-0.194 V at fast_cold.
+the least collector-base voltage is 0.164 V at tt, 0.187 V at fast and
+0.170 V at fast_cold.
 
 6.2 Q1 collector-base voltage at slow
 -------------------------------------
@@ -1147,7 +1148,8 @@ base, against 0.1 V (bench ``vce``). At -20 C Q2 needed 0.940 V of Vbe at
 0.24 mA and sat at 1.909 V. The resized point gave Q2 four emitters and
 re-split the taps, and the review then found Q2 short with the HBTs at bcs
 and the passives at wcs (H3). The repaired point takes VCAS1 from a 2.24 Vbe
-multiplier and gives Q2 ten emitters (1.13), which leaves 0.149 V at slow.
+multiplier with RS and gives Q2 ten emitters (1.13, 1.18), which leaves
+0.145 V at slow.
 
 6.3 Emitter sharing
 -------------------
@@ -1187,36 +1189,36 @@ mismatch).
      - Q3 rise (K)
      - Q3 G
    * - tt
-     - 0.746
-     - 8.47
+     - 0.744
+     - 8.45
      - 0.130
      - 0.165
      - 1.87
      - 0.056
    * - slow
-     - 0.632
-     - 7.18
-     - 0.115
+     - 0.612
+     - 6.95
+     - 0.112
      - 0.123
      - 1.40
      - 0.047
    * - fast
-     - 0.873
-     - 9.91
-     - 0.144
+     - 0.906
+     - 10.28
+     - 0.149
      - 0.225
      - 2.56
      - 0.067
    * - slow_hot
-     - 0.818
-     - 9.28
-     - 0.108
+     - 0.811
+     - 9.21
+     - 0.107
      - 0.179
      - 2.03
      - 0.048
    * - fast_cold
-     - 0.672
-     - 7.63
+     - 0.676
+     - 7.68
      - 0.157
      - 0.153
      - 1.73
@@ -1224,9 +1226,9 @@ mismatch).
 
 Both devices dissipate most at fast (ff, 85 C, 2.625 V), so the two rows run
 their 20 mismatch samples there. The card gives an Nx=1 npn13G2 an Rth of
-3.26 K/mW x 4^0.9 = 11.35 K/mW, which with 0.873 mW makes the 9.9 K rise of
-a Q1 emitter at 6.4 mA. G = 0.144 then means that Ic rises by about 1.5 %/K
-at fixed Vbe.
+3.26 K/mW x 4^0.9 = 11.35 K/mW, which with 0.906 mW makes the 10.3 K rise
+of a Q1 emitter at 6.4 mA. G = 0.149 then means that Ic rises by about
+1.5 %/K at fixed Vbe.
 
 The limit of 1.6 is set from the area draw and G. Over 20 samples the largest
 share from the area draw alone has a median of 1.25 and a 99th percentile of
@@ -1236,8 +1238,8 @@ up to 0.38, which covers the loop gain near 0.3 that the review of the
 revised direction estimated for Q1 at higher current.
 
 The 20 samples at fast on the repaired point are summarized in the following
-table, from ``signoff sim signoff/mssda.toml emitters --corner fast
---samples 20``. Both rows are met.
+table, from ``signoff sim signoff/mssda.toml emitters`` on commit 6a3a936,
+which runs them. Both rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -1248,14 +1250,14 @@ table, from ``signoff sim signoff/mssda.toml emitters --corner fast
      - Share with the loop
      - Worst sample
    * - Q1
-     - 1.057 to 1.225
-     - 0.138 to 0.150
-     - 1.067 to 1.264
-     - 20
+     - 1.052 to 1.265
+     - 0.142 to 0.153
+     - 1.061 to 1.311
+     - 2
    * - Q3
-     - 1.067 to 1.348
-     - 0.064 to 0.069
-     - 1.072 to 1.372
+     - 1.084 to 1.288
+     - 0.065 to 0.070
+     - 1.090 to 1.308
      - 4
 
 6.4 Line-node budget
@@ -1360,7 +1362,7 @@ at tt, slow_hot and fast_cold.
 The same budget for the repaired point of 1.13, where the tier-1 collector
 OUT1C sits behind Lcc and the intermediate line node OUT1 carries tier 2
 alone, is given in the following table, in fF, from the same command on
-the committed netlist.
+commit 6a3a936.
 
 .. list-table::
    :header-rows: 1
