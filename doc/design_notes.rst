@@ -763,11 +763,10 @@ smallest step ratio 1.0185, and the cascode bases (bench ``divider``) 1.87 to
 
 5.3 Repaired point at the crossings
 -----------------------------------
-The figures of the repaired point (design notes 1.13) are given in the
-following table, from ``make crossings JOBS=5`` (schematic). Rows with a
-supply in their own definition are read there, the others at the crossing's
-own supply. A blank cell is a figure that the run printed only as the worst
-of the five, which sits in the column given.
+The figures of the repaired point (design notes 1.13 and 1.18) are given in
+the following table, from ``make crossings JOBS=2`` at commit 9feab31
+(schematic). Rows with a supply in their own definition are read there, the
+others at the crossing's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -789,29 +788,29 @@ of the five, which sits in the column given.
    * - function, tone gain (dB)
      - at least 12
      - 12.94
-     - 12.82
-     - 13.09
+     - 12.81
+     - 13.11
      - 12.98
      - 12.80
    * - s21_mean (dB)
      - at least 12
-     - 12.96
-     - 13.01
-     - 13.11
-     - 13.11
-     - 13.20
+     - 12.95
+     - 13.00
+     - 13.13
+     - 13.12
+     - 13.21
    * - s21_flatness (dB)
      - at most 3
      - 0.46
      - 0.80
-     - 0.34
-     - 0.94
+     - 0.35
+     - 0.95
      - 1.60
    * - noise_figure (dB)
      - at most 6
      - 5.53
      - 4.51
-     - 4.36
+     - 4.35
      - 3.44
      - 4.70
    * - s11 (dB)
@@ -830,11 +829,18 @@ of the five, which sits in the column given.
      - -8.56
    * - rollett_k, least
      - at least 1
-     - 
-     - 
-     - 
+     - 71.8
+     - 74.1
+     - 52.9
      - 27.7
-     - 
+     - 53.1
+   * - rollett_delta, largest
+     - at most 1
+     - 0.50
+     - 0.50
+     - 0.45
+     - 0.45
+     - 0.51
    * - supply_power, code 31 (mW)
      - at most 60
      - 37.9
@@ -844,53 +850,61 @@ of the five, which sits in the column given.
      - 38.6
    * - vce_max at 2.625 V (V)
      - at most 1.5
-     - 
+     - 1.36
      - 1.39
-     - 
-     - 
-     - 
+     - 1.36
+     - 1.36
+     - 1.36
+   * - vce_without_reference at 2.625 V (V)
+     - at most 1.5
+     - 1.39
+     - 1.39
+     - 1.44
+     - 1.43
+     - 1.43
    * - vce_power_up at 2.625 V (V)
      - at most 1.5
-     - 1.42
-     - 1.39
-     - 1.49
+     - 1.40
+     - 1.40
+     - 1.45
+     - 1.43
      - 1.44
-     - 1.47
    * - vcb_min at 2.375 V (V)
      - at least 0.1
-     - 0.179
-     - 0.176
-     - 0.168
-     - 0.178
-     - 0.183
+     - 0.172
+     - 0.158
+     - 0.171
+     - 0.159
+     - 0.187
    * - group_delay, stretch (ps)
      - at most 10
      - 11.74
-     - 11.33
+     - 11.32
      - 6.81
-     - 6.66
-     - 10.00
+     - 6.65
+     - 9.99
 
-Every binding row holds at every crossing. The least Rollett K over all five
-is 27.7 (D), the largest Vce settled at 2.625 V 1.39 V (B), with the
-reference off 1.47 V (C), and every npn13G2 stays inside its card (largest
-Ic 1.86 mA an emitter, Vbe 0.693 to 0.940 V, least Vce 0.695 V). ic1_settled
-and function_tt are judged at tt only and read here as the bias intends
-(Ic1 5.29 to 7.58 mA), so ``make crossings`` exits non-zero on ic1_settled.
-Of the schematic targets the noise figure at A (5.53 dB against 5.6 dB) and
-S22 at C (-8.03 dB against -8 dB) are the closest. The stretch rows miss at
-A: the noise figure with 5.53 dB and the group-delay variation with 11.7 ps.
+Every binding row holds at every crossing, and every npn13G2 stays inside
+its card (largest Ic 1.88 mA an emitter, Vbe 0.693 to 0.941 V, least Vce
+0.695 V). ic1_settled and function_tt are judged at tt only and read here
+as the bias intends (Ic1 5.27 to 7.62 mA), so ``make crossings`` exits
+non-zero on ic1_settled. Of the schematic targets the noise figure at A
+(5.53 dB against 5.6 dB) and S22 at C (-8.03 dB against -8 dB) are the
+closest. The stretch rows miss at A: the noise figure with 5.53 dB and the
+group-delay variation with 11.7 ps.
 
 The trim chooses code 23 at A and B and code 5 at C and D, with 8 codes to
 the top and 5 to the bottom. With the gain in dB linear in the log of the
 tier-2 current at about 9.5 dB a neper, the top code adds about 2.1 dB at A
 and B, and code 0 takes about 3.9 dB off at C and D, against a three-sigma
-spread before trim of about 1.6 dB (section 5.5).
+spread before trim of 0.9 to 1.5 dB (section 5.5). The review of the repair
+trimmed 20 samples at A and C to codes 17 to 26 and 2 to 7.
 
 The block benches print their figures in ``build/crossings.log``. Ic1 (bench
-``tier_in``) reads 5.29 to 7.58 mA, Ic2 at code 12 (bench ``tier_out``) 0.63
+``tier_in``) reads 5.28 to 7.62 mA, Ic2 at code 12 (bench ``tier_out``) 0.63
 to 0.93 mA, the DAC current at code 31 (bench ``dac``) 1171 to 1657 uA with
 the smallest step ratio 1.025, and VCAS1 (bench ``divider``) 1.79 to 1.98 V.
+No log of the run went through gmin stepping.
 
 5.4 Operating point on a mismatch sample (F3)
 ---------------------------------------------
@@ -934,15 +948,15 @@ circuits larger than one device may not converge with it, and a report of
 the same NaN note was answered by turning self-heating off. That would move
 Ic1 by 3.6 % (note 2.1), so the start is changed instead.
 
-The testbench around the macro now starts the operating point near its
-solution (``benches/testbench.spice``). Every npn13G2 thermal node starts at
-no rise, and in every deck without a supply ramp the unit drains start at the
-level that the code selects (0.87 V for a set bit, 0.02 V for a cleared one)
-and VB1 at 0.82 V. The bench commands now also stop on a nodeset that names a
-node the netlist no longer has, so that a device renamed by a resize cannot
-lose its start silently. The first-attempt results are given in the following
-table (scratch runs at codes 0, 4, 12, 20 and 31 for 27 C, and 4, 20 and 31
-otherwise, at the five locked corners and the five crossings).
+A first start, on the resized point, was placed in the testbench around the
+macro (``benches/testbench.spice``). Every npn13G2 thermal node started at
+no rise, and in every deck without a supply ramp the unit drains started at
+the level that the code selects (0.87 V for a set bit, 0.02 V for a cleared
+one) and VB1 at 0.82 V. The bench commands also stop on a nodeset that names
+a node the netlist no longer has, so that a device renamed by a resize
+cannot lose its start silently. The first-attempt results are given in the
+following table (scratch runs at codes 0, 4, 12, 20 and 31 for 27 C, and 4,
+20 and 31 otherwise, at the five locked corners and the five crossings).
 
 .. list-table::
    :header-rows: 1
@@ -963,54 +977,55 @@ otherwise, at the five locked corners and the five crossings).
      - 50 of 50
      - 0 of 12
      - 3 of 15
-   * - Adopted (unit drains, thermal nodes, VB1)
+   * - Unit drains, thermal nodes and VB1
      - 50 of 50
      - 12 of 12
      - 2 of 15
 
-With the unit drains alone, 2 of 60 mismatch operating points at tt (samples
-10001 to 10030, codes 4 and 20) still stepped, both on sample 10005. With the
-thermal nodes added all 60 converged at the first attempt, and with VB1 added
-all 20 cold mismatch operating points did (slow and fast_cold, samples 10001
-to 10010). The scan of 300 samples at tt described above, repeated with the
-same draw, converged at the first attempt for all 1200 operating points,
-samples 10005 and 10088 included. The same scan of 40 samples under the
-process of each crossing at 27 C and 2.5 V, where the trim runs, converged
-at the first attempt for all 800.
+At 85 C the iteration still stalled with Q1 saturated (its collector at
+6 mV) and Q2 carrying nothing with 1.97 V across its base-emitter terminals
+(seen with self-heating off), the transient benches vce and power stepped at
+their unpowered first point, and the block benches with decks of their own
+did not get the start. In each seed run of that step 20 of about 254 ngspice
+logs still stepped.
 
-The solution is unchanged within the tolerance of the Newton iteration.
-``signoff sim signoff/mssda.toml amp trim vce power stab lines --corner tt
---seed 7`` gives the same codes as before, and every figure agrees within
-4e-4 dB and 2e-4 ps (trim_process 0.01731 before and 0.01709 dB after, worst
-trim_mismatch 0.10506 and 0.10516 dB, tone gain 13.0006 and 13.0010 dB).
+The start adopted on the repaired point keeps each part with the circuit it
+starts. Every cell holds a nodeset of its own npn13G2 thermal nodes at no
+rise, so every deck that instantiates a cell inherits it. The macro
+testbench starts the reference, the bias and cascode-base nodes, the tier
+midpoints and the tier-1 collector near their 27 C values, with the
+reference, the tier-2 midpoint and the tier-1 collector following supply and
+code, and the unit drains at the level of their code bit. The decks that ramp
+the supply (vce, power, emitters, bias and divider) take their first point
+unpowered with uic, so they need no operating point. The block benches with
+decks of their own (tier_in, tier_out, dac and line_nodes) start their bias
+nodes the same way, and the dac bench sets its code by a parameter so that
+its unit drains start at their level.
 
-Some operating points still step. At 85 C the iteration stalls with Q1
-saturated (its collector at 6 mV) and Q2 carrying nothing with 1.97 V across
-its base-emitter terminals (seen with self-heating off), on top of the start
-hazard of item 1. Nodesets on the reference, the cascode bases, midpoints and
-outputs brought the ten corners to 99 of 100 without mismatch, but at
-slow_hot 13 of 15 samples still stepped at code 4, so none was adopted. The
-transient benches vce and power take their first point with the supply at
-0 V, and that unpowered point steps, also at tt and also with the unit drains
-and VB1 started at zero. In each seed run of the first cut, 20 of about 254
-ngspice logs still step. They are every macro deck at 85 C (the amp
-measurement at fast and slow_hot, the trim_held decks and stab), the dac
-block bench at fast and slow_hot, the unpowered first point of vce and power,
-and stab at fast_cold, which runs 32 codes in one deck. No mismatch sample
-steps. The block benches with decks of their own (tier_in, tier_out, bias,
-dac and divider) did not get the start and still step at the crossings,
-where ``make crossings`` after the change reproduced the figures of section
-5.2 within 5e-4 dB and 0.005 in Rollett K. The item stays open.
+The levels were chosen by a scan of 150 operating points (scratch runs of
+the committed netlists): codes 0, 4, 12, 20 and 31 at 14 conditions of
+process (tt, slow, fast and both HBT crossings), supply (2.375, 2.5 and
+2.625 V) and temperature (-20, 27 and 85 C), and codes 4 and 31 on ten
+mismatch samples at each of four of them. Two variants that differ only in
+the start level of VCAS2 gave 1 of 150 and 0 of 150 operating points with
+gmin stepping, so the start is sensitive, and the second was taken. On 120
+mismatch samples at the slow process at 2.375 V and code 31 (design notes
+1.18), one sample at 85 C still steps. Every such point is solved by the
+stepping, the strict log scan stays, and the figures are unchanged: the
+codes and every figure of the five-corner run agree with the run before the
+change within 1e-3 dB and 0.003 in Rollett K. The counts for the full runs
+are in section 5.5.
 
 5.5 Trim rows under other draws
 -------------------------------
 The trim rows were run under three further draws of the mismatch samples,
-``signoff run signoff/mssda.toml --seed N -j 2 --out build/cross-seedN`` for
-N of 1, 2 and 3, on commit 071f1dc (schematic). Every run ended SIGNOFF OPEN
-with only the items already open (s21_mean, s21_flatness and
-model_agreement), and no run was lost. The trim rows are given in the
-following table. The process rows repeat for every draw, because they carry
-no mismatch.
+``signoff run signoff/mssda.toml --seed N -j 2 --out build/seedN`` for N of
+1, 2 and 3, on commit 9feab31 (schematic). Every run ended SIGNOFF OPEN with
+only model_agreement open, every other row met, and no run was lost. None
+of the 972 ngspice logs of the three runs, nor the 108 of the crossing run
+of section 5.3, went through gmin or source stepping. The trim rows are
+given in the following table. The process rows repeat for every draw,
+because they carry no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1022,34 +1037,34 @@ no mismatch.
      - Seed 3
    * - trim_process, codes at tt, slow and fast
      - printed
-     - 12, 13, 12
-     - 12, 13, 12
-     - 12, 13, 12
+     - 12, 13, 11
+     - 12, 13, 11
+     - 12, 13, 11
    * - trim_process, worst (dB)
      - at most 0.5
-     - 0.086 (slow)
-     - 0.086 (slow)
-     - 0.086 (slow)
+     - 0.139 (slow)
+     - 0.139 (slow)
+     - 0.139 (slow)
    * - trim_mismatch, codes of 20 samples
      - printed
-     - 7 to 17
-     - 8 to 17
-     - 8 to 19
+     - 10 to 15
+     - 9 to 14
+     - 9 to 12
    * - trim_mismatch, worst (dB)
      - at most 0.5
-     - 0.125 (sample 10006)
-     - 0.114 (sample 20018)
-     - 0.107 (sample 30014)
+     - 0.169 (sample 10004)
+     - 0.177 (sample 20010)
+     - 0.186 (sample 30009)
    * - trim_held, worst (dB)
      - at most 0.8
-     - 0.369 (slow, 85 C, 2.375 V)
-     - 0.369 (slow, 85 C, 2.375 V)
-     - 0.369 (slow, 85 C, 2.375 V)
+     - 0.309 (tt, 85 C, 2.625 V)
+     - 0.309 (tt, 85 C, 2.625 V)
+     - 0.309 (tt, 85 C, 2.625 V)
    * - untrimmed_mismatch (dB)
      - printed
-     - 11.98 to 14.26
-     - 11.93 to 13.91
-     - 11.70 to 13.96
+     - 12.12 to 13.89
+     - 12.29 to 13.98
+     - 12.99 to 14.19
 
 The codes chosen for the 20 samples, in sample order, are given in the
 following table.
@@ -1060,11 +1075,16 @@ following table.
    * - Seed
      - Codes
    * - 1
-     - 12 10 17 10 8 7 11 13 10 10 12 12 13 12 10 12 16 14 12 14
+     - 12 15 10 12 12 12 10 10 14 12 11 10 12 13 10 11 13 10 12 10
    * - 2
-     - 11 13 16 8 12 8 8 15 17 16 14 14 10 10 12 11 15 9 12 12
+     - 12 13 11 12 10 11 11 9 11 12 11 13 12 13 14 12 14 14 13 12
    * - 3
-     - 9 8 11 14 15 14 13 17 15 11 14 14 16 10 13 14 11 12 19 13
+     - 11 9 11 11 10 12 12 11 11 11 11 11 10 12 12 12 12 11 12 11
+
+The gain sigma before trim is 0.49, 0.44 and 0.30 dB on the three draws,
+and 0.55 dB on the default draw (no --seed), which CI uses. On the first cut
+the same three runs (commit 071f1dc) also lost no run, while 20 of about 254
+logs in each stepped.
 
 6. Device checks and line-node budget
 =====================================

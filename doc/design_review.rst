@@ -140,8 +140,9 @@ samples. The findings are given in the following table.
        slow_hot was 11.68 dB. The intermediate node resonated near 27 GHz.
      - Blocks s21_flatness and s21_mean
      - Both tiers, the lines, the divider and the trim range were resized
-       (design notes 1.8 to 1.11), raising each line node's resonance to
-       about 45 GHz with Q1 still smaller than Q3.
+       (design notes 1.8 to 1.11) and repaired after their review (1.13 to
+       1.18), which puts the input node near 52 GHz and the intermediate
+       node near 63 GHz with Q1 still smaller than Q3.
      - Rows s21_flatness and s21_mean at every corner; bench ``amp`` at the
        crossings (``make crossings``)
    * - F2
@@ -150,15 +151,20 @@ samples. The findings are given in the following table.
      - May block noise_figure
      - Gm1 doubled with the resizing, and the crossing is run with the
        corners.
-     - Bench ``amp`` at the crossings (``make crossings``), design notes 5
+     - Bench ``amp`` at the crossings (``make crossings``), design notes
+       5.3
    * - F3
      - One mismatch sample of another seed stopped its operating point with a
        singular matrix at a VBIC inner base and a NaN in the temperature
        limiting, and the run gave no value.
      - Blocks trim_mismatch under another seed
-     - See design notes 5 for the cause and the fix.
-     - Trim rows on three further seeds (design notes 5); benches ``amp``,
-       ``trim`` and ``power`` at every corner in CI
+     - The start of the Newton iteration drove the self-heated VBIC
+       temperature to NaN. Every cell now starts its thermal nodes at no
+       rise, every biased deck starts near its bias point, and ramp decks
+       start unpowered (design notes 5.4).
+     - Trim rows on three further seeds, with no log through gmin stepping
+       (design notes 5.5); benches ``amp``, ``trim`` and ``power`` at every
+       corner in CI
    * - F4
      - The parallel emitters of Q1 and Q3 share one base and one emitter node
        with no ballast, so at higher current density one emitter of a sample
