@@ -35,37 +35,47 @@ VCC  -> [divider] -> VCAS1 (Vbe multiplier), VCAS2 (string)
 
 Every figure below comes from the schematic (no layout is drawn yet), from
 the `signoff run signoff/mssda.toml` that `.ci/run` made on a clean clone of
-commit 772a3e5. The trimmed rows are taken at the code that the production
-trim chose at 27 C and 2.5 V under each corner's process. The results at tt
-and at the worst corner are given in the following table.
+commit e3e7386. The trimmed rows are taken at the code that the production
+trim chose at 27 C and 2.5 V under each corner's process (12 at tt, 13 at
+the slow corners, 11 at the fast corners). The results at tt and at the worst
+corner are given in the following table.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Gain of a 10 GHz tone in transient (dB) | at least 12 | 13.00 | 12.64 | slow_hot | met |
-| Mean S21, 1 to 32 GHz (dB) | at least 12 | 13.02 | 11.68 | slow_hot | open |
-| S21 from its 10 GHz value, 1 to 32 GHz (dB) | at most 3 | 0.98 | 3.87 | slow_hot | open |
-| Noise figure, mean of F over 2 to 30 GHz (dB) | at most 6 | 4.66 | 5.55 | slow_hot | met |
-| Largest S11, 1 to 32 GHz (dB) | at most -7 | -8.88 | -8.21 | slow | met |
-| Largest S22, 1 to 32 GHz (dB) | at most -7 | -11.11 | -10.11 | slow_hot | met |
-| Least Rollett K, 0.1 to 100 GHz, codes 0 to 31 | above 1 | 96.9 | 81.2 | fast_cold | met |
-| Largest \|Delta\|, 0.1 to 100 GHz, codes 0 to 31 | below 1 | 0.19 | 0.22 | fast_cold | met |
-| S21 at 10 GHz from 13 dB after trim, process (dB) | at most 0.5 | 0.02 | 0.09 | slow | met |
-| S21 at 10 GHz from 13 dB after trim, 20 samples (dB) | at most 0.5 | | 0.10 | tt, sample 8 | met |
-| S21 at 10 GHz from 13 dB, code held over V and T (dB) | at most 0.8 | 0.29 | 0.37 | slow, 85 C, 2.375 V | met |
-| S21 at 10 GHz before trim, process (dB) | printed | 12.98 | 12.71 to 13.02 | tt, slow, fast | |
-| S21 at 10 GHz before trim, 20 samples (dB) | printed | | 11.17 to 13.99 | tt | |
-| Supply power at code 31 (mW) | at most 60 | 16.89 | | tt | met |
-| Largest Vce at 2.625 V, settled (V) | at most 1.5 | 1.37 | 1.40 | slow | met |
-| Largest Vce at 2.625 V, reference off (V) | at most 1.5 | 1.35 | 1.39 | fast | met |
-| Largest Vce at 2.625 V over power-up (V) | at most 1.5 | 1.37 | 1.41 | slow | met |
-| Group-delay variation, 2 to 30 GHz (ps), stretch | at most 10 | 3.67 | 7.30 | fast_cold | met |
-| Noise figure (dB), stretch | at most 5 | 4.66 | 5.55 | slow_hot | missed |
+| Gain of a 10 GHz tone in transient (dB) | at least 12 | 13.13 | 12.97 | slow | met |
+| Mean S21, 1 to 32 GHz (dB) | at least 12 | 13.23 | 12.65 | slow_hot | met |
+| S21 from its 10 GHz value, 1 to 32 GHz (dB) | at most 3 | 0.56 | 2.15 | fast_cold | met |
+| Noise figure, mean of F over 2 to 30 GHz (dB) | at most 6 | 4.38 | 5.17 | slow_hot | met |
+| Largest S11, 1 to 32 GHz (dB) | at most -7 | -8.94 | -8.24 | slow_hot | met |
+| Largest S22, 1 to 32 GHz (dB) | at most -7 | -8.36 | -8.12 | slow | met |
+| Least Rollett K, 0.1 to 100 GHz, codes 0 to 31 | above 1 | 68.4 | 48.4 | fast_cold | met |
+| Largest \|Delta\|, 0.1 to 100 GHz, codes 0 to 31 | below 1 | 0.47 | 0.51 | fast_cold | met |
+| S21 at 10 GHz from 13 dB after trim, process (dB) | at most 0.5 | 0.12 | 0.14 | slow | met |
+| S21 at 10 GHz from 13 dB after trim, 20 samples (dB) | at most 0.5 | | 0.18 | tt, sample 11 | met |
+| S21 at 10 GHz from 13 dB, code held over V and T (dB) | at most 0.8 | 0.07 | 0.31 | tt, 85 C, 2.625 V | met |
+| S21 at 10 GHz before trim, process (dB) | printed | 13.12 | 12.81 to 13.26 | tt, slow, fast | |
+| S21 at 10 GHz before trim, 20 samples (dB) | printed | | 12.08 to 14.43 | tt | |
+| Supply power at code 31 (mW) | at most 60 | 34.6 | | tt | met |
+| Largest Vce at 2.625 V, settled (V) | at most 1.5 | 1.36 | 1.39 | slow | met |
+| Largest Vce at 2.625 V, reference off (V) | at most 1.5 | 1.41 | 1.43 | fast | met |
+| Largest Vce at 2.625 V over power-up (V) | at most 1.5 | 1.42 | 1.44 | fast | met |
+| Ic1 settled at tt (mA) | 6.08 to 6.72 | 6.31 | | tt | met |
+| Trim DAC monotonic over 32 codes | monotonic | yes | | every corner | met |
+| Least collector-base voltage at 2.375 V (V) | at least 0.1 | 0.164 | 0.145 | slow | met |
+| Largest Ic an emitter against the card (mA) | at most 3 | 1.53 | 1.88 | fast | met |
+| Vbe against the card (V) | 0.65 to 0.96 | 0.76 to 0.90 | 0.693 to 0.939 | fast, slow | met |
+| Least Vce against the card (V) | at least 0.4 | 0.76 | 0.70 | fast | met |
+| Largest emitter share in Q1, with the thermal loop | at most 1.6 | | 1.31 | fast, sample 2 | met |
+| Largest emitter share in Q3, with the thermal loop | at most 1.6 | | 1.31 | fast, sample 4 | met |
+| Group-delay variation, 2 to 30 GHz (ps), stretch | at most 10 | 8.98 | 10.16 | fast_cold | missed |
+| Noise figure (dB), stretch | at most 5 | 4.38 | 5.17 | slow_hot | missed |
 | Model S21 at 10 GHz against the transistors (dB) | at most 0.5 | | | | not built |
 
-The two open rows fail at the slow corners, where the ten emitters of Q3
-load the intermediate line. They, and every part of the specification not
-built yet, stand in `signoff/pending`. The design notes give the attempts
-made so far.
+Every row with a bench is met at the five corners, and also at the five
+crossings of the HBT and passive corners with supply and temperature (design
+notes 5.3). The model, the drawn core, the planted faults and the datasheet
+are not built yet, and stand with the model row in `signoff/pending`. The
+design notes give the sizing, its two reviews and the attempts made.
 
 ## 2 Ports
 
