@@ -17,7 +17,7 @@ RREF   iref   0      1meg
 * ------------------------------------------------------------------------------
 * Trim pins
 * ------------------------------------------------------------------------------
-* Sources start at code 0 and are set by alter in the sweep below.
+* The code is a parameter, set by alterparam in the sweep below.
 
 .param code = 0
 .param bit4 = {floor(code/16)}
@@ -60,11 +60,9 @@ XQ310  c2  b2  0  0  npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Code sweep
 * ------------------------------------------------------------------------------
-* The nodesets let every code's operating point converge without gmin
-* stepping, which is five times faster.
-
-* Start near the solution, as the macro testbench does, with the unit drains
-* at the level of their code bit and the Q3 copies at no temperature rise
+* Every code's operating point starts near its solution, as in the macro
+* testbench, with the unit drains at the level of their code bit and the Q3
+* copies at no temperature rise, so that it converges without gmin stepping.
 .nodeset v(iref)={vdd - 1.1} v(vgp)={vdd - 1.1} v(vb1)=0.83 v(vb2)=0.8 v(i2)=0.9
 .nodeset v(xdac.d4)={0.02 + 0.85*bit4} v(xdac.d3)={0.02 + 0.85*bit3}
 +        v(xdac.d2)={0.02 + 0.85*bit2} v(xdac.d1)={0.02 + 0.85*bit1}

@@ -21,11 +21,16 @@ XDIV    VCAS1   VCAS2   VCC     0       mssda_divider
 
 * Trim pins through 1 kohm, code 12 unless the control block moves it
 .param code = 12
-VT4     T4      0       {vdd*floor(code/16)}
-VT3     T3      0       {vdd*(floor(code/8) - 2*floor(code/16))}
-VT2     T2      0       {vdd*(floor(code/4) - 2*floor(code/8))}
-VT1     T1      0       {vdd*(floor(code/2) - 2*floor(code/4))}
-VT0     T0      0       {vdd*(code - 2*floor(code/2))}
+.param bit4 = {floor(code/16)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
+VT4     T4      0       {vdd*bit4}
+VT3     T3      0       {vdd*bit3}
+VT2     T2      0       {vdd*bit2}
+VT1     T1      0       {vdd*bit1}
+VT0     T0      0       {vdd*bit0}
 RT4     T4      TRIM4   1k
 RT3     T3      TRIM3   1k
 RT2     T2      TRIM2   1k
@@ -86,11 +91,9 @@ XREP    REP     0       0       rppd w=0.5u l=19u b=0
 +        v(xdiv.vq)=0.94 v(xdiv.vx)=1.79 v(VCAS1)=1.91 v(VCAS2)=2.07
 .nodeset v(CAS)=2.07 v(INX)=2.23 v(IN)=2.23 v(xdut.b3)=0.78 v(xdut.mid)=1.20
 +        v(OUT)=2.50 v(OUTX)=2.50
-+        v(xdac.d4)={0.02 + 0.85*floor(code/16)}
-+        v(xdac.d3)={0.02 + 0.85*(floor(code/8) - 2*floor(code/16))}
-+        v(xdac.d2)={0.02 + 0.85*(floor(code/4) - 2*floor(code/8))}
-+        v(xdac.d1)={0.02 + 0.85*(floor(code/2) - 2*floor(code/4))}
-+        v(xdac.d0)={0.02 + 0.85*(code - 2*floor(code/2))}
++        v(xdac.d4)={0.02 + 0.85*bit4} v(xdac.d3)={0.02 + 0.85*bit3}
++        v(xdac.d2)={0.02 + 0.85*bit2} v(xdac.d1)={0.02 + 0.85*bit1}
++        v(xdac.d0)={0.02 + 0.85*bit0}
 
 .control
 

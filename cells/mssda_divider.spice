@@ -8,7 +8,7 @@
 * VCAS1, Vbe multiplier
 * ------------------------------------------------------------------------------
 * VX = (1 + R1/R2) Vbe = 2.09 Vbe, and RS adds the multiplier's current, which
-* rises as VCX falls and as VCC rises. VCAS1 then falls about 1.2 mV/K and
+* rises as VX falls and as VCC rises. VCAS1 then falls about 1.2 mV/K and
 * rises about 0.29 V/V, so the collector-base voltage of Q1 and of Q2 stays
 * 0.1 V or more at 2.375 V from -20 to 85 C with mismatch, and Q2's Vce stays
 * under 1.5 V at 2.625 V (mssda.sizing, design notes 1.13 and 1.14). R1 and

@@ -90,5 +90,4 @@ XS0OFF  D0   N0     VSS  VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps
 XI0P    N0   TRIM0  VCC  VCC  sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI0N    N0   TRIM0  VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-
 .ends mssda_trim_dac

@@ -67,6 +67,7 @@ MULTIPLIER_RT = 735.7
 MULTIPLIER_RS = 150.0
 MULTIPLIER_R1 = 6632.0
 MULTIPLIER_R2 = 6088.0
+MULTIPLIER_RATIO = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
 DIVIDER_CURRENT = 0.87e-3
 TAP2_RATIO = 0.735
 
@@ -262,20 +263,19 @@ def print_dac():
 
 
 def multiplier_vcas1(npn, vcc):
-    ratio = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
-    vcas1 = ratio * 0.85
+    vcas1 = MULTIPLIER_RATIO * 0.85
     for _ in range(40):
         total = (vcc - vcas1) / MULTIPLIER_RT
         top = vcas1 - total * MULTIPLIER_RS
         collector = total - top / (MULTIPLIER_R1 + MULTIPLIER_R2)
         if collector <= 0:
             raise SizingError(f"the Vbe multiplier has no collector current at {vcc} V")
-        vcas1 = 0.5 * vcas1 + 0.5 * (ratio * npn.at(collector, "vbe_v") + total * MULTIPLIER_RS)
+        vcas1 = 0.5 * vcas1 + 0.5 * (MULTIPLIER_RATIO * npn.at(collector, "vbe_v") + total * MULTIPLIER_RS)
     return vcas1, collector
 
 
 def print_divider(npn):
-    ratio = 1 + MULTIPLIER_R1 / MULTIPLIER_R2
+    ratio = MULTIPLIER_RATIO
     title(f"Cascode bases (VCAS1 = {ratio:.3f} Vbe, VCAS2 string {DIVIDER_CURRENT * 1e3:g} mA at {VCC_NOMINAL} V)")
     diode = npn.at(DIVIDER_CURRENT, "vbe_v")
     total = (VCC_NOMINAL - diode) / DIVIDER_CURRENT
