@@ -3,6 +3,11 @@ bias block with its tier loads, code 12
 * bias.sp    Bias mirrors loaded as in the macro
 * ==============================================================================
 
+* Blocks that stay schematic in the core's configuration. Where a
+* configuration lists them as cells, signoff drops these copies.
+.include cells/mssda_divider.spice
+.include cells/mssda_trim_dac.spice
+
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------
@@ -14,7 +19,8 @@ LGRID  vsup   vgrid  0.2n
 RGRID  vgrid  vcc    0.1
 VMBIAS vcc    vccb   0
 
-BREF   iref   0      I = 100u*(temper + 273.15)/300.15 * max(0, min(1, v(iref)/0.3))
+BREF   irefs  0      I = 100u*(temper + 273.15)/300.15 * max(0, min(1, v(irefs)/0.3))
+VMREF  iref   irefs  0
 RREF   iref   0      1meg
 
 * ------------------------------------------------------------------------------
@@ -38,40 +44,24 @@ XDAC   trim4 trim3 trim2 trim1 trim0 vgp i2 vcc 0  mssda_trim_dac
 * Bias block
 * ------------------------------------------------------------------------------
 
-XBIAS  iref i2 vb1 vb2 vgp vccb 0                  mssda_bias
+XBIAS  iref i2 vb1f vb2f vgp vccb 0                mssda_bias
+
+* Feed currents I1 and I2, read between the bias block and its loads
+VMB1   vb1f   vb1    0
+VMB2   vb2f   vb2    0
 
 * ------------------------------------------------------------------------------
-* Tier-1 load, Rtin and 9 emitters
+* Loads: both tier cells, whose references Qr1 and Qr2 take the feeds
 * ------------------------------------------------------------------------------
+* Tier 1 has its bases fed through Rtin from VB1 and tier 2 its Cc plate on
+* VCC, both cascodes from the divider and their outputs on VCC.
 
-XRTIN  vb1    b1     0      rppd w=2u l=0.5u b=0
-VC1    c1     0      1.2
-XQ101  c1  b1  0  0  npn13G2 Nx=1
-XQ102  c1  b1  0  0  npn13G2 Nx=1
-XQ103  c1  b1  0  0  npn13G2 Nx=1
-XQ104  c1  b1  0  0  npn13G2 Nx=1
-XQ105  c1  b1  0  0  npn13G2 Nx=1
-XQ106  c1  b1  0  0  npn13G2 Nx=1
-XQ107  c1  b1  0  0  npn13G2 Nx=1
-XQ108  c1  b1  0  0  npn13G2 Nx=1
-XQ109  c1  b1  0  0  npn13G2 Nx=1
-
-* ------------------------------------------------------------------------------
-* Tier-2 load, RB2 and 10 emitters
-* ------------------------------------------------------------------------------
-
-XRB2   vb2    b2     0      rppd w=1u l=19.08u b=0
-VC2    c2     0      1.3
-XQ301  c2  b2  0  0  npn13G2 Nx=1
-XQ302  c2  b2  0  0  npn13G2 Nx=1
-XQ303  c2  b2  0  0  npn13G2 Nx=1
-XQ304  c2  b2  0  0  npn13G2 Nx=1
-XQ305  c2  b2  0  0  npn13G2 Nx=1
-XQ306  c2  b2  0  0  npn13G2 Nx=1
-XQ307  c2  b2  0  0  npn13G2 Nx=1
-XQ308  c2  b2  0  0  npn13G2 Nx=1
-XQ309  c2  b2  0  0  npn13G2 Nx=1
-XQ310  c2  b2  0  0  npn13G2 Nx=1
+XDIV   vcas1  vcas2  vcc    0       mssda_divider
+XRTIN  vb1    b1     0      rppd w=4u l=1.27u b=0
+VC1    c1     0      {vdd}
+XTIN   b1     c1     vcas1  vb1    0       mssda_tier_in
+VC2    c2     0      {vdd}
+XTOUT  vcc    c2     vcas2  vb2    0       mssda_tier_out
 
 * ------------------------------------------------------------------------------
 * Settled reading
@@ -82,11 +72,19 @@ XQ310  c2  b2  0  0  npn13G2 Nx=1
 .option method=gear
 .control
 tran 20n 30u 0 20n uic
-let ic1_ma = -i(vc1)*1e3
-let ic2_ma = -i(vc2)*1e3
+* Cascode output currents: Ic1 and Ic2 with the midpoint bleeds added
+let iout1_ma = -i(vc1)*1e3
+let iout2_ma = -i(vc2)*1e3
+let i1_ma = i(vmb1)*1e3
+let i2_ma = i(vmb2)*1e3
 let icc_ma = i(vmbias)*1e3
-meas tran ic1_ma  avg ic1_ma  from=29u to=30u
-meas tran ic2_ma  avg ic2_ma  from=29u to=30u
+meas tran iout1_ma avg iout1_ma from=29u to=30u
+meas tran iout2_ma avg iout2_ma from=29u to=30u
+meas tran i1_ma   avg i1_ma   from=29u to=30u
+meas tran i2_ma   avg i2_ma   from=29u to=30u
+meas tran iref_a  avg i(vmref) from=29u to=30u
+let i1_ratio = i1_ma/(iref_a*1e3)
+print i1_ratio
 meas tran vb1_v   avg v(vb1)  from=29u to=30u
 meas tran vb2_v   avg v(vb2)  from=29u to=30u
 meas tran viref_v avg v(iref) from=29u to=30u

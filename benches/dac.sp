@@ -44,31 +44,27 @@ XDAC   trim4 trim3 trim2 trim1 trim0 vgp i2 vcc 0  mssda_trim_dac
 VI2    i2     i2b    0
 XBIAS  iref i2b vb1 vb2 vgp vcc 0                  mssda_bias
 
-XRB2   vb2    b2     0      rppd w=1u l=19.08u b=0
-VC2    c2     0      1.3
-XQ301  c2  b2  0  0  npn13G2 Nx=1
-XQ302  c2  b2  0  0  npn13G2 Nx=1
-XQ303  c2  b2  0  0  npn13G2 Nx=1
-XQ304  c2  b2  0  0  npn13G2 Nx=1
-XQ305  c2  b2  0  0  npn13G2 Nx=1
-XQ306  c2  b2  0  0  npn13G2 Nx=1
-XQ307  c2  b2  0  0  npn13G2 Nx=1
-XQ308  c2  b2  0  0  npn13G2 Nx=1
-XQ309  c2  b2  0  0  npn13G2 Nx=1
-XQ310  c2  b2  0  0  npn13G2 Nx=1
+* Both tier cells, whose references Qr1 and Qr2 sink I1 and I2, with their
+* outputs on VCC and their cascode bases from the divider. Tier 1 has its
+* bases fed through Rtin from VB1, tier 2 its Cc plate on VCC.
+XDIV   vcas1  vcas2  vcc    0       mssda_divider
+XRTIN  vb1    b1     0      rppd w=4u l=1.27u b=0
+XTIN   b1     vcc    vcas1  vb1    0       mssda_tier_in
+XTOUT  vcc    vcc    vcas2  vb2    0       mssda_tier_out
 
 * ------------------------------------------------------------------------------
 * Code sweep
 * ------------------------------------------------------------------------------
 * Every code's operating point starts near its solution, as in the macro
-* testbench, with the unit drains at the level of their code bit and the Q3
-* copies at no temperature rise, so that it converges without gmin stepping.
-.nodeset v(iref)={vdd - 1.1} v(vgp)={vdd - 1.1} v(vb1)=0.83 v(vb2)=0.8 v(i2)=0.9
+* testbench, with the unit drains at the level of their code bit, so that it
+* converges without gmin stepping. The tier cell starts its own thermal nodes.
+.nodeset v(iref)={vdd - 1.1} v(vgp)={vdd - 1.1} v(vb1)=0.86 v(vb2)=0.79 v(i2)=0.9
+.nodeset v(b1)=0.86 v(xtin.br1)=0.86 v(xtin.mid)=1.06 v(xtout.br2)=0.78
++        v(xtout.b3)=0.78 v(xtout.mid)=1.2 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
++        v(xdiv.vq)=0.94 v(xdiv.vx)=1.79 v(vcas1)=1.91 v(vcas2)=2.07
 .nodeset v(xdac.d4)={0.02 + 0.85*bit4} v(xdac.d3)={0.02 + 0.85*bit3}
 +        v(xdac.d2)={0.02 + 0.85*bit2} v(xdac.d1)={0.02 + 0.85*bit1}
 +        v(xdac.d0)={0.02 + 0.85*bit0}
-.nodeset v(xq301.t)=0 v(xq302.t)=0 v(xq303.t)=0 v(xq304.t)=0 v(xq305.t)=0
-+        v(xq306.t)=0 v(xq307.t)=0 v(xq308.t)=0 v(xq309.t)=0 v(xq310.t)=0
 
 .control
 setplot const

@@ -24,7 +24,7 @@ alterparam ramp = 0.2u
 reset
 
 save v(vsupply) i(vsupply) v(xdut.xtier1.mid) v(xdut.out1c) v(xdut.xtier2.mid)
-+ v(xdut.out2) v(xdut.vb1r) v(xdut.vb2r) v(xdut.xdiv.vd) v(xdut.xdiv.vq) v(xdut.xdiv.vx)
++ v(xdut.out2) v(xdut.vb1r) v(xdut.vb2) v(xdut.xdiv.vd) v(xdut.xdiv.vq) v(xdut.xdiv.vx)
 + @q.xdut.xtier1.xq1a.qnpn13g2[ic] @q.xdut.xtier1.xq1b.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1c.qnpn13g2[ic] @q.xdut.xtier1.xq1d.qnpn13g2[ic]
 + @q.xdut.xtier1.xq1e.qnpn13g2[ic] @q.xdut.xtier1.xq1f.qnpn13g2[ic]
@@ -46,7 +46,7 @@ let vq1 = v(xdut.xtier1.mid)
 let vq2 = v(xdut.out1c) - v(xdut.xtier1.mid)
 let vq3 = v(xdut.xtier2.mid)
 let vq4 = v(xdut.out2) - v(xdut.xtier2.mid)
-let vce_peak = max(max(max(vq1, vq2), max(vq3, vq4)), max(max(v(xdut.vb1r), v(xdut.vb2r)), max(max(v(xdut.xdiv.vd), v(xdut.xdiv.vq)), v(xdut.xdiv.vx) - v(xdut.xdiv.vq))))
+let vce_peak = max(max(max(vq1, vq2), max(vq3, vq4)), max(max(v(xdut.vb1r), v(xdut.vb2)), max(max(v(xdut.xdiv.vd), v(xdut.xdiv.vq)), v(xdut.xdiv.vx) - v(xdut.xdiv.vq))))
 
 set wr_singlescale
 set wr_vecnames

@@ -80,9 +80,9 @@ Xdut     rfin rfout vcc 0 iref trim4 trim3 trim2 trim1 trim0 mssda
 .if (ramp == 0)
 .nodeset v(iref)={vdd-1.12}        v(xdut.vgp)={vdd-1.12}
 +        v(xdut.vb1r)=0.86         v(xdut.vb1)=0.86
-+        v(xdut.xbias.br1)=0.86    v(xdut.vb2r)=0.79
++        v(xdut.xtier1.br1)=0.86    v(xdut.vb2r)=0.79
 +        v(xdut.vb2)=0.79          v(xdut.i2)={0.80+0.005*code}
-+        v(xdut.xtier2.b3)=0.78    v(xdut.xbias.br2)=0.78
++        v(xdut.xtier2.b3)=0.78    v(xdut.xtier2.br2)=0.78
 +        v(rfin)=0.86              v(xdut.in1)=0.86
 +        v(xdut.trm1)=0.86         v(xdut.xdiv.vd)=0.87
 +        v(xdut.xdiv.vm)=0.85      v(xdut.xdiv.vq)=0.94

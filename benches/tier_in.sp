@@ -3,6 +3,11 @@ M-SSDA input tier bench
 * tier_in.sp    Input-tier bias point and 10 GHz figures
 * ==============================================================================
 
+* Blocks that stay schematic in the core's configuration. Where a
+* configuration lists them as cells, signoff drops these copies.
+.include cells/mssda_divider.spice
+.include cells/mssda_trim_dac.spice
+
 * ------------------------------------------------------------------------------
 * Supply, reference and bias blocks
 * ------------------------------------------------------------------------------
@@ -36,7 +41,7 @@ VSIN    INX     IN      0
 * ------------------------------------------------------------------------------
 
 VSCAS   VCAS1   CAS     0
-XDUT    IN      OUT     CAS     0       mssda_tier_in
+XDUT    IN      OUT     CAS     VB1     0       mssda_tier_in
 VSOUT   OUT     OUTX    dc 0 ac 0
 
 * ------------------------------------------------------------------------------
@@ -66,8 +71,8 @@ XREP    REP     0       0       rppd w=0.5u l=19u b=0
 * The bias blocks start near their solution, as in the macro testbench, with
 * the unit drains at the level of their code bit.
 
-.nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xbias.br1)=0.86 v(VB2)=0.79
-+        v(xbias.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
+.nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xdut.br1)=0.86 v(VB2)=0.79
++        v(xload.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
 +        v(xdiv.vq)=0.94 v(xdiv.vx)=1.79 v(VCAS1)=1.91 v(VCAS2)=2.07
 .nodeset v(CAS)=1.91 v(IN)=0.86 v(INX)=0.86 v(xdut.mid)=1.06 v(OUT)=2.22
 +        v(OUTX)=2.22 v(LINE)=2.23 v(xload.b3)=0.78 v(xload.mid)=1.20

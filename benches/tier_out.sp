@@ -3,6 +3,11 @@ M-SSDA output tier bench
 * tier_out.sp    Output-tier bias point and 10 GHz figures
 * ==============================================================================
 
+* Blocks that stay schematic in the core's configuration. Where a
+* configuration lists them as cells, signoff drops these copies.
+.include cells/mssda_divider.spice
+.include cells/mssda_trim_dac.spice
+
 * ------------------------------------------------------------------------------
 * Supply, reference and bias blocks
 * ------------------------------------------------------------------------------
@@ -18,6 +23,10 @@ RREF    IREF    0       {iref_on > 0.5 ? 1meg : 1t}
 
 XBIAS   IREF    I2      VB1     VB2     VGP     VCC     0       mssda_bias
 XDIV    VCAS1   VCAS2   VCC     0       mssda_divider
+
+* The input tier loads VB1 as in the macro, its output on VCC
+XRTIN   VB1     TIN     0       rppd w=4u l=1.27u b=0
+XTIN    TIN     VCC     VCAS1   VB1     0       mssda_tier_in
 
 * Trim pins through 1 kohm, code 12 unless the control block moves it
 .param code = 12
@@ -86,10 +95,11 @@ XREP    REP     0       0       rppd w=0.5u l=19u b=0
 * The bias blocks start near their solution, as in the macro testbench, with
 * the unit drains at the level of their code bit.
 
-.nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xbias.br1)=0.86 v(VB2)=0.79
-+        v(xbias.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
+.nodeset v(IREF)=1.40 v(VGP)=1.40 v(VB1)=0.86 v(xtin.br1)=0.86 v(VB2)=0.79
++        v(xdut.br2)=0.78 v(I2)=0.86 v(xdiv.vd)=0.87 v(xdiv.vm)=0.85
 +        v(xdiv.vq)=0.94 v(xdiv.vx)=1.79 v(VCAS1)=1.91 v(VCAS2)=2.07
 .nodeset v(CAS)=2.07 v(INX)=2.23 v(IN)=2.23 v(xdut.b3)=0.78 v(xdut.mid)=1.20
++        v(TIN)=0.86 v(xtin.mid)=1.06
 +        v(OUT)=2.50 v(OUTX)=2.50
 +        v(xdac.d4)={0.02 + 0.85*bit4} v(xdac.d3)={0.02 + 0.85*bit3}
 +        v(xdac.d2)={0.02 + 0.85*bit2} v(xdac.d1)={0.02 + 0.85*bit1}

@@ -57,7 +57,7 @@ while case < 3
   let q3 = v(xdut.xtier2.mid)[last]
   let q4 = v(xdut.out2)[last] - q3
   let qr1 = v(xdut.vb1r)[last]
-  let qr2 = v(xdut.vb2r)[last]
+  let qr2 = v(xdut.vb2)[last]
   let qd = v(xdut.xdiv.vd)[last]
   let qm = v(xdut.xdiv.vq)[last]
   let qc = v(xdut.xdiv.vx)[last] - qm
@@ -79,8 +79,8 @@ while case < 3
     let be2 = v(xdut.vcas1)[last] - q1
     let be3 = v(xdut.xtier2.b3)[last]
     let be4 = v(xdut.vcas2)[last] - q3
-    let ber1 = v(xdut.xbias.br1)[last]
-    let ber2 = v(xdut.xbias.br2)[last]
+    let ber1 = v(xdut.xtier1.br1)[last]
+    let ber2 = v(xdut.xtier2.br2)[last]
     let bed = qd
     let bem = v(xdut.xdiv.vm)[last]
     let bec = qc
@@ -108,11 +108,11 @@ while case < 3
     let iec = 1000 * @q.xdut.xdiv.xqc.qnpn13g2[ic] / $emitters_qc
     let ier1 = 0
     foreach unit $qr1
-      let ier1 = max(ier1, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
+      let ier1 = max(ier1, 1000 * @q.xdut.xtier1.{$unit}.qnpn13g2[ic])
     end
     let ier2 = 0
     foreach unit $qr2
-      let ier2 = max(ier2, 1000 * @q.xdut.xbias.{$unit}.qnpn13g2[ic])
+      let ier2 = max(ier2, 1000 * @q.xdut.xtier2.{$unit}.qnpn13g2[ic])
     end
 
     echo "case $&case Vbe: Q1 $&be1 Q2 $&be2 Q3 $&be3 Q4 $&be4 Qr1 $&ber1 Qr2 $&ber2 QD $&bed QM $&bem QC $&bec"

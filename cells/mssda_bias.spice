@@ -1,5 +1,5 @@
 * ==============================================================================
-* mssda_bias.spice    PTAT bias mirrors for both tiers
+* mssda_bias.spice    PTAT bias: IREF mirror, tier feeds and their bypasses
 * ==============================================================================
 * Every cap_cmim has its bottom plate (MINUS) on a supply, so its substrate
 * parasitic needs no estimate.
@@ -53,15 +53,8 @@ XMC26  VB1   VGP   VCC  VCC  sg13_hv_pmos w=72u l=2u ng=12 as=15.48p ad=13.68p p
 XMC27  VB1   VGP   VCC  VCC  sg13_hv_pmos w=72u l=2u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u
 
 * ------------------------------------------------------------------------------
-* Qr1, tier-1 reference
+* VB1, feed of Qr1 in the input-tier cell
 * ------------------------------------------------------------------------------
-
-* 225 ohm is Rtin x 9/4, so the base currents of Q1 and Qr1 drop equal voltages
-XRB1   VB1   BR1   VSS       rppd w=2u l=1.466u b=0
-XQR1A  VB1   BR1   VSS  VSS  npn13G2 Nx=1
-XQR1B  VB1   BR1   VSS  VSS  npn13G2 Nx=1
-XQR1C  VB1   BR1   VSS  VSS  npn13G2 Nx=1
-XQR1D  VB1   BR1   VSS  VSS  npn13G2 Nx=1
 
 * VB1 bypass, 16.2 pF. VB1 is the AC return of the input termination.
 XCB1A  VB1   VSS             cap_cmim w=60u l=60u
@@ -69,36 +62,13 @@ XCB1B  VB1   VSS             cap_cmim w=60u l=60u
 XCB1C  VB1   VSS             cap_cmim w=60u l=60u
 
 * ------------------------------------------------------------------------------
-* Qr2, tier-2 reference
+* VB2, feed of Qr2 in the output-tier cell
 * ------------------------------------------------------------------------------
-* Ten emitters against the ten of Q3, so Ic2 = I2 (mssda.sizing). The feed
-* resistor carries I2 alone and keeps the DAC output a net of its own.
+* The feed resistor carries I2 alone and keeps the DAC output a net of its own.
 
 XRI2   I2    VB2   VSS       rppd w=2u l=0.5u b=0
 
-* 5 kohm is RB2 x 10/10
-XRB2   VB2   BR2   VSS       rppd w=1u l=19.08u b=0
-XQR2A VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2B VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2C VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2D VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2E VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2F VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2G VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2H VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2I VB2   BR2   VSS  VSS  npn13G2 Nx=1
-XQR2J VB2   BR2   VSS  VSS  npn13G2 Nx=1
-
 * VB2 bypass, 2.4 pF
 XCB2   VB2   VSS             cap_cmim w=40u l=40u
-
-* ------------------------------------------------------------------------------
-* Operating-point start
-* ------------------------------------------------------------------------------
-.nodeset v(xqr1a.t)=0 v(xqr1b.t)=0 v(xqr1c.t)=0
-+        v(xqr1d.t)=0 v(xqr2a.t)=0 v(xqr2b.t)=0
-+        v(xqr2c.t)=0 v(xqr2d.t)=0 v(xqr2e.t)=0
-+        v(xqr2f.t)=0 v(xqr2g.t)=0 v(xqr2h.t)=0
-+        v(xqr2i.t)=0 v(xqr2j.t)=0
 
 .ends mssda_bias

@@ -2,14 +2,15 @@
 * mssda_tier_in.spice    Input-tier cascode with shunt peaking
 * ==============================================================================
 
-.subckt mssda_tier_in IN OUT VCAS VSS
+.subckt mssda_tier_in IN OUT VCAS VB VSS
 
 * ------------------------------------------------------------------------------
 * Q1, common emitter
 * ------------------------------------------------------------------------------
 * 6.4 mA from Qr1 (9 to 4), 0.71 mA an emitter (mssda.sizing). Nine emitters
 * hold the noise figure with one fewer than Q3. Each emitter is its own
-* instance so that the kit's area draw averages against Qr1.
+* instance so that the kit's area draw averages against Qr1, whose four
+* emitters stand interleaved in Q1's row, in the same orientation.
 
 XQ1A    MID   IN    VSS   VSS   npn13G2 Nx=1
 XQ1B    MID   IN    VSS   VSS   npn13G2 Nx=1
@@ -20,6 +21,19 @@ XQ1F    MID   IN    VSS   VSS   npn13G2 Nx=1
 XQ1G    MID   IN    VSS   VSS   npn13G2 Nx=1
 XQ1H    MID   IN    VSS   VSS   npn13G2 Nx=1
 XQ1I    MID   IN    VSS   VSS   npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Qr1, tier-1 reference
+* ------------------------------------------------------------------------------
+* Fed with I1 from the bias cell on VB, which is also the AC return of the
+* input termination. It sits in this cell so that it shares Q1's row.
+
+* 225 ohm is Rtin x 9/4, so the base currents of Q1 and Qr1 drop equal voltages
+XRBR    VB    BR1   VSS         rppd w=2u l=1.466u b=0
+XQR1A   VB    BR1   VSS   VSS   npn13G2 Nx=1
+XQR1B   VB    BR1   VSS   VSS   npn13G2 Nx=1
+XQR1C   VB    BR1   VSS   VSS   npn13G2 Nx=1
+XQR1D   VB    BR1   VSS   VSS   npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Q2, common base
@@ -65,6 +79,7 @@ CWOUT   OUT   VSS   2f
 .nodeset v(xq1a.t)=0 v(xq1b.t)=0 v(xq1c.t)=0
 +        v(xq1d.t)=0 v(xq1e.t)=0 v(xq1f.t)=0
 +        v(xq1g.t)=0 v(xq1h.t)=0 v(xq1i.t)=0
-+        v(xq2.t)=0
++        v(xq2.t)=0 v(xqr1a.t)=0 v(xqr1b.t)=0
++        v(xqr1c.t)=0 v(xqr1d.t)=0
 
 .ends mssda_tier_in

@@ -19,7 +19,8 @@ XRB2    VB    B3    VSS         rppd w=0.5u l=9.46u b=0
 * Q3, common emitter
 * ------------------------------------------------------------------------------
 * 0.33 to 1.37 mA over the trim code (mssda.sizing). Ten separate emitters
-* against the ten of Qr2 average the kit's area draw.
+* against the ten of Qr2 average the kit's area draw; Qr2's emitters stand
+* interleaved in Q3's row, in the same orientation.
 
 XQ3A    MID   B3    VSS   VSS   npn13G2 Nx=1
 XQ3B    MID   B3    VSS   VSS   npn13G2 Nx=1
@@ -31,6 +32,25 @@ XQ3G    MID   B3    VSS   VSS   npn13G2 Nx=1
 XQ3H    MID   B3    VSS   VSS   npn13G2 Nx=1
 XQ3I    MID   B3    VSS   VSS   npn13G2 Nx=1
 XQ3J    MID   B3    VSS   VSS   npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Qr2, tier-2 reference
+* ------------------------------------------------------------------------------
+* Fed with I2 from the bias cell on VB. Ten emitters against the ten of Q3,
+* so Ic2 = I2 (mssda.sizing). It sits in this cell so that it shares Q3's row.
+
+* 5 kohm is RB2 x 10/10
+XRBR    VB    BR2   VSS         rppd w=1u l=19.08u b=0
+XQR2A   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2B   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2C   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2D   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2E   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2F   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2G   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2H   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2I   VB    BR2   VSS   VSS   npn13G2 Nx=1
+XQR2J   VB    BR2   VSS   VSS   npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Q4, common base
@@ -71,6 +91,9 @@ CWOUT   OUT   VSS   2f
 .nodeset v(xq3a.t)=0 v(xq3b.t)=0 v(xq3c.t)=0
 +        v(xq3d.t)=0 v(xq3e.t)=0 v(xq3f.t)=0
 +        v(xq3g.t)=0 v(xq3h.t)=0 v(xq3i.t)=0
-+        v(xq3j.t)=0 v(xq4.t)=0
++        v(xq3j.t)=0 v(xq4.t)=0 v(xqr2a.t)=0
++        v(xqr2b.t)=0 v(xqr2c.t)=0 v(xqr2d.t)=0
++        v(xqr2e.t)=0 v(xqr2f.t)=0 v(xqr2g.t)=0
++        v(xqr2h.t)=0 v(xqr2i.t)=0 v(xqr2j.t)=0
 
 .ends mssda_tier_out

@@ -47,7 +47,7 @@ XLIN1   RFIN    IN1     mssda_ind   ind=0.209n
 XLIN2   IN1     TRM1    mssda_ind   ind=0.179n
 XRTIN   TRM1    VB1     VSS         rppd w=4u l=1.27u b=0
 
-XTIER1  IN1     OUT1C   VCAS1   VSS     mssda_tier_in
+XTIER1  IN1     OUT1C   VCAS1   VB1R    VSS     mssda_tier_in
 
 * Series peaking, parts the Q2 collector from the line node. The 120 ohm
 * damps Lcc, which otherwise turns the input negative near 50 GHz through the
