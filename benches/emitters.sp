@@ -40,11 +40,13 @@ X3H     c3h     c3b     0       0       npn13G2 Nx=1 selft=1.05 mm_ok=0
 .control
 
 * ------------------------------------------------------------------------------
-* Emitter instances, to be edited when the tiers are resized
+* Emitter instances
 * ------------------------------------------------------------------------------
+* The bench command fills in the units under the names that the schematic or
+* the extraction gives them.
 
-set q1 = ( xq1a xq1b xq1c xq1d xq1e xq1f xq1g xq1h xq1i )
-set q3 = ( xq3a xq3b xq3c xq3d xq3e xq3f xq3g xq3h xq3i xq3j )
+set q1 = ( {units mssda_tier_in mid in vss} )
+set q3 = ( {units mssda_tier_out mid b3 vss} )
 
 tran 5n 6u 0 5n uic
 let last = length(time) - 1

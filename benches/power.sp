@@ -25,21 +25,16 @@ reset
 
 save v(vsupply) i(vsupply) v(xdut.xtier1.mid) v(xdut.out1c) v(xdut.xtier2.mid)
 + v(xdut.out2) v(xdut.vb1r) v(xdut.vb2) v(xdut.xdiv.vd) v(xdut.xdiv.vq) v(xdut.xdiv.vx)
-+ @q.xdut.xtier1.xq1a.qnpn13g2[ic] @q.xdut.xtier1.xq1b.qnpn13g2[ic]
-+ @q.xdut.xtier1.xq1c.qnpn13g2[ic] @q.xdut.xtier1.xq1d.qnpn13g2[ic]
-+ @q.xdut.xtier1.xq1e.qnpn13g2[ic] @q.xdut.xtier1.xq1f.qnpn13g2[ic]
-+ @q.xdut.xtier1.xq1g.qnpn13g2[ic] @q.xdut.xtier1.xq1h.qnpn13g2[ic]
-+ @q.xdut.xtier1.xq1i.qnpn13g2[ic]
++ i(l.xdut.xlma.l1) i(l.xdut.xlmb.l1) i(l.xdut.lrvc1) @n.xdut.xtier1.xrbl.nr1[ibody]
 tran 2n 12u 0 2n uic
 linearize
 
 let supply = v(vsupply)
 let idd = -i(vsupply)
-let ic1 = @q.xdut.xtier1.xq1a.qnpn13g2[ic] + @q.xdut.xtier1.xq1b.qnpn13g2[ic]
-+ + @q.xdut.xtier1.xq1c.qnpn13g2[ic] + @q.xdut.xtier1.xq1d.qnpn13g2[ic]
-+ + @q.xdut.xtier1.xq1e.qnpn13g2[ic] + @q.xdut.xtier1.xq1f.qnpn13g2[ic]
-+ + @q.xdut.xtier1.xq1g.qnpn13g2[ic] + @q.xdut.xtier1.xq1h.qnpn13g2[ic]
-+ + @q.xdut.xtier1.xq1i.qnpn13g2[ic]
+* Ic1 from the branches around tier 1, so that no emitter is probed by name:
+* Q2's collector current from the line, its base current and the bleed
+let ic1 = i(l.xdut.xlma.l1) - i(l.xdut.xlmb.l1) + i(l.xdut.lrvc1)
++ + @n.xdut.xtier1.xrbl.nr1[ibody]
 
 * Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider devices
 let vq1 = v(xdut.xtier1.mid)

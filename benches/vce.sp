@@ -16,10 +16,11 @@ mssda collector-emitter voltages, settled
 .control
 
 * ------------------------------------------------------------------------------
-* Device list, to be edited when the tiers or references are resized
+* Device list
 * ------------------------------------------------------------------------------
-* Emitter counts (instances times Nx) of the RF devices, and the reference
-* instances, each an Nx=1 npn13G2, read by name on the schematic.
+* Emitter counts (instances times Nx) of the RF devices, to be edited when the
+* tiers are resized. The bench command fills in the reference units under the
+* names that the schematic or the extraction gives them.
 
 set emitters_q1 = 9
 set emitters_q2 = 10
@@ -28,8 +29,8 @@ set emitters_q4 = 1
 set emitters_qd = 1
 set emitters_qm = 1
 set emitters_qc = 1
-set qr1 = ( xqr1a xqr1b xqr1c xqr1d )
-set qr2 = ( xqr2a xqr2b xqr2c xqr2d xqr2e xqr2f xqr2g xqr2h xqr2i xqr2j )
+set qr1 = ( {units mssda_tier_in vb br1 vss} )
+set qr2 = ( {units mssda_tier_out vb br2 vss} )
 
 * ------------------------------------------------------------------------------
 * Cases

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from mssda import measure, trim
 from mssda.simulate import SimulationError, Workspace, read_columns
@@ -93,13 +94,25 @@ def trim_bench(workspace):
     print_figure("untrimmed_db", untrimmed)
 
 
+def plain(workspace, template):
+    deck = workspace.plain(Path(template))
+    log = workspace.run(deck, [])
+    print(log.read_text(), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="M-SSDA bench commands")
-    parser.add_argument("bench", choices=["amp", "trim"])
+    parser.add_argument("bench", choices=["amp", "trim", "deck"])
+    parser.add_argument("template", nargs="?", help="deck with {units ...} probes, for deck")
     args = parser.parse_args(argv)
     try:
         workspace = Workspace.from_environment()
-        {"amp": amp, "trim": trim_bench}[args.bench](workspace)
+        if args.bench == "deck":
+            if not args.template:
+                raise SimulationError("deck needs a template")
+            plain(workspace, args.template)
+        else:
+            {"amp": amp, "trim": trim_bench}[args.bench](workspace)
     except (SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,7 @@ class Workspace:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = Path(netlist)
         self.header = self._process_lines(Path(header))
+        self.corner_header = Path(header).read_text()
         self.count = 0
         self._write_spiceinit()
 
@@ -94,6 +95,27 @@ class Workspace:
         path.write_text("\n".join(text) + "\n")
         return path
 
+    def plain(self, template):
+        """A plain bench deck under the corner's own header, with its npn units found.
+
+        Each {units CELL C B E} in the deck becomes the instance names of the
+        npn13G2 units of CELL on those collector, base and emitter nets, as the
+        sign-off netlist names them, so that a probe still reaches every emitter
+        once the extraction has renamed them.
+        """
+        cells = subcircuits(self.netlist.read_text())
+        lines = template.read_text().splitlines()
+        text = [lines[0], self.corner_header, f".include {self.netlist}"]
+        for line in lines[1:]:
+            include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+            if include and not Path(include.group(1)).is_absolute():
+                line = f".include {ROOT / include.group(1)}"
+            text.append(UNITS.sub(lambda found: " ".join(units(cells, *found.group(1).split())),
+                                  line))
+        path = self.folder / template.name
+        path.write_text("\n".join(text) + "\n")
+        return path
+
     def run(self, deck, outputs):
         log = deck.with_suffix(".log")
         for output in outputs:
@@ -145,6 +167,44 @@ wrdata {name}.tone v(port2)
         outputs = [f"{name}.s2p", f"{name}.noise", f"{name}.tone"]
         self.run(self.deck(name, control, code, temp, vdd, tone=tone_emf), outputs)
         return [self.folder / output for output in outputs]
+
+
+UNITS = re.compile(r"\{units\s+([^}]*)\}")
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit of a netlist, continuations joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    cells = {}
+    current = None
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current.append([word.lower() for word in words])
+    return cells
+
+
+def units(cells, cell, collector, base, emitter):
+    """Names of the npn13G2 instances of a cell on the given nets."""
+    if cell.lower() not in cells:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    nets = [collector.lower(), base.lower(), emitter.lower()]
+    found = []
+    for words in cells[cell.lower()]:
+        model = next((word for word in words[1:] if "=" not in word and
+                      word.startswith("npn13g2")), None)
+        if model == "npn13g2" and words[1:4] == nets:
+            found.append(words[0])
+    if not found:
+        raise SimulationError(f"{cell} has no npn13G2 on {' '.join(nets)}")
+    return found
 
 
 def read_columns(path, columns=2):
