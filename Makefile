@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 TABLES  := npn13g2_ft.csv sg13_hv_nmos_gmid.csv sg13_hv_pmos_gmid.csv
 
-.PHONY: all tables unit signoff pending test amp crossings clean
+.PHONY: all tables layout plots unit signoff pending test amp crossings clean
 
-all: tables
+all: tables layout
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -19,13 +19,34 @@ $(addprefix build/tables/,$(TABLES)) &: mssda/tables/generate.py
 	$(PYTHON) -m mssda.tables.generate --out build/tables
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# KLayout builds the kit's PCells one at a time, so the cells are drawn in one
+# sequential run. The layout plots in doc/ are committed; remake them with
+# make plots after a change of the drawing.
+
+CORE    := mssda_tier_in mssda_tier_out mssda_bias
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(CORE)))
+
+$(addprefix build/gds/,$(addsuffix .gds,$(CORE))) &: layout/draw.py layout/kit.py \
+		layout/tier_in.py layout/tier_out.py layout/bias.py \
+		$(addprefix cells/,$(addsuffix .spice,$(CORE)))
+	$(KLAYOUT) -r layout/draw.py -rd cells="$(CORE)" -rd out=build/gds
+
+plots: layout
+	$(KLAYOUT) -r layout/png.py -rd cells="$(CORE)" -rd gds=build/gds -rd out=doc
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables
+signoff: tables layout
+	signoff run signoff/core.toml
 	signoff run signoff/mssda.toml
 
 pending:
