@@ -28,8 +28,10 @@ XQ1I    MID   IN    VSS   VSS   npn13G2 Nx=1
 * Fed with I1 from the bias cell on VB, which is also the AC return of the
 * input termination. It sits in this cell so that it shares Q1's row.
 
-* 225 ohm is Rtin x 9/4, so the base currents of Q1 and Qr1 drop equal voltages
-XRBR    VB    BR1   VSS         rppd w=2u l=1.466u b=0
+* 225 ohm is Rtin x 9/4, so the base currents of Q1 and Qr1 drop equal voltages.
+* The length is taken to the 5 nm drawing grid, 1 nm under the sized 1.466 um,
+* because the kit draws an off-grid body from the exact value.
+XRBR    VB    BR1   VSS         rppd w=2u l=1.465u b=0
 XQR1A   VB    BR1   VSS   VSS   npn13G2 Nx=1
 XQR1B   VB    BR1   VSS   VSS   npn13G2 Nx=1
 XQR1C   VB    BR1   VSS   VSS   npn13G2 Nx=1
@@ -63,15 +65,6 @@ XCBY    BYP   VSS               cap_cmim w=20u l=20u
 
 * 9.9 kohm, holds Q1's Vce with the reference off (design notes 1.6)
 XRBL    MID   VSS   VSS         rppd w=0.5u l=19u b=0
-
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-* Ideal capacitors, estimates of the in-cell buses until the cell is drawn
-
-CWIN    IN    VSS   3f
-CWMID   MID   VSS   3f
-CWOUT   OUT   VSS   2f
 
 * ------------------------------------------------------------------------------
 * Operating-point start
