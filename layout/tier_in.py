@@ -6,25 +6,33 @@ import pya
 
 import kit
 
-# Neighbouring npn13G2 share their 0.5 um p+ ring at this pitch
-PITCH = 5.8
+# ------------------------------------------------------------------------------
+# Dimensions (um) and currents (mA)
+# ------------------------------------------------------------------------------
 
-# Emitter current of Q1 and Qr1 (mA), and the wire width a mA needs (um)
+# Neighbouring npn13G2 overlap by the width of their p+ ring
+RING            = 0.5
+GRID            = 0.005
+
 EMITTER_CURRENT = 0.71
-WIDTH_PER_MA = 1.0
+WIDTH_PER_MA    = 1.0
 
-IN_WIDTH = 0.4
-BR1_WIDTH = 0.4
-STUB_WIDTH = 0.7
-TOP_WIDTH = 1.64
-SOUTH_BUS = 3.0
-STRAP_WIDTH = 5.0
-GAP = 0.6
+IN_WIDTH        = 0.3
+BR1_WIDTH       = 0.4
+STUB_WIDTH      = 0.7
+TOP_WIDTH       = 1.64
+STRAP_WIDTH     = 5.0
+SOUTH_BUS       = 3.0
+GAP             = 0.6
+
+# x of the IN stack and of the peaking capacitor, west of the row
+IN_STACK_X      = 3.2
+PEAK_X          = 0.6
 
 
-# Manufacturing grid (um)
-GRID = 0.005
-
+# ------------------------------------------------------------------------------
+# Grid-snapped drawing
+# ------------------------------------------------------------------------------
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -45,6 +53,10 @@ def via(canvas, x, y, bottom, top, columns, rows):
 def pin(canvas, layer, x1, y1, x2, y2, text):
     canvas.pin(layer, pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)), text)
 
+
+# ------------------------------------------------------------------------------
+# Geometry helpers
+# ------------------------------------------------------------------------------
 
 def box_of(boxes, key):
     return max(boxes, key=key)
@@ -89,6 +101,10 @@ def tapered_bus(canvas, layer, columns, y0, unit, minimum, upward=True):
     return widest
 
 
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
 def draw(canvas, netlist):
     mains = kit.instances(netlist, "XQ1")
     references = kit.instances(netlist, "XQR1")
@@ -112,12 +128,15 @@ def draw(canvas, netlist):
     # --------------------------------------------------------------------------
 
     order = ["D"] + interleave(len(mains), len(references)) + ["D"]
-    row_y = SOUTH_BUS + 4.4
+    row_y = SOUTH_BUS + 5.6
     row_x = 5.4
-    columns = [row_x + index * PITCH for index in range(len(order))]
+    row_nx = int(kit.parameter(mains[0], "Nx"))
+    first = place(canvas, "npn13G2", {"Nx": row_nx}, row_x, row_y)
+    pitch = max(box.width() for box in canvas.shapes(first, "Activ")) - RING
+    columns = [row_x + index * pitch for index in range(len(order))]
+    for x in columns[1:]:
+        place(canvas, "npn13G2", {"Nx": row_nx}, x, row_y)
 
-    devices = [place(canvas, "npn13G2", {"Nx": 1}, x, row_y) for x in columns]
-    first = devices[0]
     collector = box_of(canvas.shapes(first, "Metal1"), lambda box: box.top)
     base = box_of(canvas.shapes(first, "Metal1"), lambda box: -box.bottom)
     emitter = canvas.shapes(first, "Metal2")[0]
@@ -130,9 +149,9 @@ def draw(canvas, netlist):
     # Bus heights
     mid_via_y = collector.top + 0.5
     mid_y0 = mid_via_y - 0.31
-    in_via_y = base.bottom - 0.7
+    in_via_y = base.bottom - 1.1
     in_y0 = in_via_y - IN_WIDTH / 2
-    br1_top = ring.bottom - 0.07
+    br1_top = ring.bottom - 1.2
     half = STUB_WIDTH / 2
 
     # --------------------------------------------------------------------------
@@ -144,9 +163,19 @@ def draw(canvas, netlist):
         if kind == "D":
             rect(canvas, "Metal1", x - 0.975, base.bottom, x + 0.975, collector.top)
 
-    band_low, band_high = emitter.center().y - 1.0, emitter.center().y + 1.0
+    # The band is fed from both ends, so its strap widens toward the dummies
     rect(canvas, "Metal2", columns[0] - 0.925, emitter.bottom, columns[-1] + 0.925, emitter.top)
-    rect(canvas, "Metal4", columns[0] - 1.0, band_low, columns[-1] + 1.0, band_high)
+    emitters = len(order) - 2
+    band_y = emitter.center().y
+    for index in range(len(columns) - 1):
+        inner = emitters / 2 - min(index, emitters - index)
+        width = max(1.11, (current_width(inner * EMITTER_CURRENT, 0) - emitter.height()) / 2)
+        for layer in ("Metal4", "Metal5"):
+            rect(canvas, layer, columns[index] - half, band_y - width / 2,
+                 columns[index + 1] + half, band_y + width / 2)
+    band_current = emitters / 2 * EMITTER_CURRENT
+    band_width = max(1.11, (current_width(band_current, 0) - emitter.height()) / 2)
+    band_low, band_high = band_y - band_width / 2, band_y + band_width / 2
 
     # --------------------------------------------------------------------------
     # MID, Q1 collectors
@@ -165,13 +194,13 @@ def draw(canvas, netlist):
     for x in main_columns:
         rect(canvas, "Metal1", x - half, in_via_y - 0.31, x + half, base.top)
         via(canvas, x, in_via_y, "Metal1", "Metal3", 2, 2)
-    rect(canvas, "Metal3", 3.2 - half, in_y0, main_columns[-1] + half, in_y0 + IN_WIDTH)
+    rect(canvas, "Metal3", IN_STACK_X - half, in_y0, main_columns[-1] + half, in_y0 + IN_WIDTH)
 
     # --------------------------------------------------------------------------
     # VB and BR1, reference collectors and bases
     # --------------------------------------------------------------------------
 
-    vb_y0 = mid_top + 0.8
+    vb_y0 = mid_top + 1.6
     for x in reference_columns:
         rect(canvas, "Metal1", x - half, collector.bottom, x + half, vb_y0 + 0.1)
         rect(canvas, "Metal1", x - half, br1_top, x + half, base.top)
@@ -183,7 +212,7 @@ def draw(canvas, netlist):
         width = current_width((index + 1) * EMITTER_CURRENT, 0.5)
         vb_width = max(vb_width, width)
         rect(canvas, "Metal1", vb_columns[index] - half, vb_y0,
-                    vb_columns[index + 1] + half, vb_y0 + width)
+             vb_columns[index + 1] + half, vb_y0 + width)
 
     # XRBR beyond the east dummy, BR1 end at the bottom
     rbr_x = vb_columns[-1] - 1.0
@@ -193,9 +222,9 @@ def draw(canvas, netlist):
     rbr = place(canvas, "rppd", rbr_params, rbr_x, rbr_y)
     rbr_pads = sorted(canvas.shapes(rbr, "Metal1"), key=lambda box: box.bottom)
     rect(canvas, "Metal1", reference_columns[0] - half, br1_top - BR1_WIDTH,
-                rbr_x + rbr_width, br1_top)
+         rbr_x + rbr_width, br1_top)
     rect(canvas, "Metal1", vb_columns[-1] - half, rbr_pads[-1].bottom,
-                vb_columns[-1] + half, vb_y0 + 0.1)
+         vb_columns[-1] + half, vb_y0 + 0.1)
     canvas.label("Metal1", reference_columns[0], br1_top - BR1_WIDTH / 2, "BR1")
 
     # --------------------------------------------------------------------------
@@ -210,13 +239,13 @@ def draw(canvas, netlist):
     # --------------------------------------------------------------------------
 
     cap_params = cmim(bypass)
-    cap_size = kit.microns(cap_params["w"])
     cap_x = rbr_x + rbr_width + 1.6 + 0.6
     cap_y = SOUTH_BUS + 0.6
     cap = place(canvas, "cmim", cap_params, cap_x, cap_y)
     cap_plate = canvas.shapes(cap, "Metal5")[0]
     cap_top = canvas.shapes(cap, "TopMetal1")[0]
-    rect(canvas, "Metal5", 0.0, band_low, cap_plate.left + 1.0, band_high)
+    rect(canvas, "Metal5", 0.0, band_low, columns[0], band_high)
+    rect(canvas, "Metal5", columns[-1], band_low, cap_plate.left + 1.0, band_high)
 
     east = cap_plate.right
     rect(canvas, "Metal2", 0.0, 0.0, east, SOUTH_BUS)
@@ -239,15 +268,16 @@ def draw(canvas, netlist):
     in_line_y = in_y0 + IN_WIDTH / 2
     peak_params = cmim(peaking)
     peak_size = kit.microns(peak_params["w"])
-    peak = place(canvas, "cmim", peak_params, 0.6, in_line_y - peak_size / 2)
-    via(canvas, 3.2, in_line_y, "Metal3", "TopMetal1", 2, 2)
-    rect(canvas, "TopMetal1", 0.0, in_line_y - TOP_WIDTH / 2, 3.2 + TOP_WIDTH / 2,
-                in_line_y + TOP_WIDTH / 2)
+    peak = place(canvas, "cmim", peak_params, PEAK_X, in_line_y - peak_size / 2)
+    via(canvas, IN_STACK_X, in_line_y, "Metal3", "TopMetal1", 2, 2)
+    rect(canvas, "TopMetal1", 0.0, in_line_y - TOP_WIDTH / 2, IN_STACK_X + TOP_WIDTH / 2,
+         in_line_y + TOP_WIDTH / 2)
     pin(canvas, "TopMetal1", 0.0, in_line_y - TOP_WIDTH / 2, TOP_WIDTH,
         in_line_y + TOP_WIDTH / 2, "IN")
     peak_plate = canvas.shapes(peak, "Metal5")[0]
     if peak_plate.top < band_low:
-        rect(canvas, "Metal5", peak_plate.left, peak_plate.top - 0.5, peak_plate.right, band_low + 0.5)
+        rect(canvas, "Metal5", peak_plate.left, peak_plate.top - 0.5,
+             peak_plate.right, band_low + 0.5)
 
     # --------------------------------------------------------------------------
     # Q2 above the row, centred on it
@@ -269,7 +299,8 @@ def draw(canvas, netlist):
     q2_metal = canvas.shapes(q2, "Metal1")
     q2_collector = box_of(q2_metal, lambda box: box.top)
     q2_base = box_of(q2_metal, lambda box: -box.bottom)
-    fingers = [box for box in q2_metal if box.bottom > q2_base.top and box.top < q2_collector.bottom]
+    fingers = [box for box in q2_metal
+               if box.bottom > q2_base.top and box.top < q2_collector.bottom]
     q2_bbox = canvas.bbox(q2)
 
     # MID straps into Q2's emitter at both ends
@@ -293,10 +324,10 @@ def draw(canvas, netlist):
     byp_y = rby_pads[0].bottom - 0.26
     via(canvas, byp_x, byp_y, "Metal1", "TopMetal1", 2, 2)
     rect(canvas, "TopMetal1", byp_x - TOP_WIDTH / 2, byp_y - TOP_WIDTH / 2,
-                cap_top.left + 2.0, byp_y + TOP_WIDTH / 2)
+         cap_top.left + 2.0, byp_y + TOP_WIDTH / 2)
 
-    # VCAS out to the east edge
-    # The via sits beyond Q2's emitter, whose Metal2 would short VCAS to MID
+    # VCAS out to the east edge. The via sits beyond Q2's emitter, whose
+    # Metal2 would otherwise short VCAS to MID.
     vcas_y = q2_base.center().y
     vcas_x = q2_emitter.right + 0.3 + 0.35
     rect(canvas, "Metal1", q2_base.right - 0.1, q2_base.bottom, vcas_x + 0.35, q2_base.top)
@@ -309,29 +340,32 @@ def draw(canvas, netlist):
     # --------------------------------------------------------------------------
 
     bleed_params = rppd(bleed)
-    bleed_length = kit.microns(bleed_params["l"])
     bleed_x = straps[0] - strap_width / 2 - 1.2
     rbl = place(canvas, "rppd", bleed_params, bleed_x, resistor_y, rotation=90)
     rbl_pads = sorted(canvas.shapes(rbl, "Metal1"), key=lambda box: box.left)
     mid_pad, vss_pad = rbl_pads[-1], rbl_pads[0]
     via(canvas, mid_pad.center().x, mid_pad.center().y, "Metal1", "Metal3", 1, 2)
-    rect(canvas, "Metal2", mid_pad.left, mid_pad.center().y - 0.25, mid_pad.right, mid_pad.center().y + 0.25)
+    rect(canvas, "Metal2", mid_pad.left, mid_pad.center().y - 0.25,
+         mid_pad.right, mid_pad.center().y + 0.25)
     rect(canvas, "Metal3", mid_pad.left, mid_pad.bottom, straps[0], mid_pad.top)
     strap = dummy_columns[0]
     rect(canvas, "Metal1", vss_pad.left, vss_pad.bottom, strap + 0.35, vss_pad.top)
     via(canvas, strap, vss_pad.center().y, "Metal1", "Metal2", 2, 2)
     rect(canvas, "Metal2", strap - STRAP_WIDTH / 2, emitter.top, strap + STRAP_WIDTH / 2,
-                vss_pad.center().y + 0.31)
+         vss_pad.center().y + 0.31)
 
     # --------------------------------------------------------------------------
     # OUT, Q2 collector up to TopMetal1 at the north edge
     # --------------------------------------------------------------------------
 
-    out_y = q2_collector.top + 0.05
-    stacks = [via(canvas, finger.center().x, out_y, "Metal1", "TopMetal1", 2, 2) for finger in fingers]
+    out_y = q2_collector.top + 0.2
+    # One stack for each pair of fingers keeps the collector strip within its
+    # current and adds few pads to OUT
+    pairs = [fingers[index:index + 2] for index in range(0, len(fingers), 2)]
+    stacks = [via(canvas, sum(box.center().x for box in pair) / len(pair), out_y,
+                  "Metal1", "TopMetal1", 2, 2) for pair in pairs]
     pad = canvas.shapes(stacks[0], "TopMetal1")[0]
     north = max(q2_bbox.top, cap_plate.top, pad.top + 0.5)
-    rect(canvas, "TopMetal1", fingers[0].center().x - 0.82, pad.bottom,
-                fingers[-1].center().x + 0.82, north)
-    pin(canvas, "TopMetal1", fingers[0].center().x - 0.82, north - TOP_WIDTH,
-        fingers[-1].center().x + 0.82, north, "OUT")
+    west_stack, east_stack = canvas.bbox(stacks[0]).center().x, canvas.bbox(stacks[-1]).center().x
+    rect(canvas, "TopMetal1", west_stack - 0.82, pad.bottom, east_stack + 0.82, north)
+    pin(canvas, "TopMetal1", west_stack - 0.82, north - TOP_WIDTH, east_stack + 0.82, north, "OUT")
