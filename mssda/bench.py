@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from mssda import measure, trim
-from mssda.simulate import SimulationError, Workspace, read_columns
+from mssda.simulate import SimulationError, Workspace, provenance, read_columns
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
@@ -66,8 +66,8 @@ def amp(workspace):
     time, output = read_columns(tone)
     figures["tone_gain_db"] = measure.tone_gain_db(time, output, TONE_EMF, 10e9)
 
-    print(f"note: schematic, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V to code "
-          f"{result.code}, measured at {temp:g} C and {vdd:g} V, "
+    print(f"note: {provenance(workspace.netlist.read_text())}; trimmed at {TRIM_TEMP:g} C "
+          f"and {TRIM_VDD:g} V to code {result.code}, measured at {temp:g} C and {vdd:g} V, "
           f"{workspace.count} ngspice runs")
     print_figure("code", result.code)
     for name in ("tone_gain_db", "s21_10g_db", "s21_mean_db", "s21_dev_db", "s11_max_db",
@@ -85,8 +85,9 @@ def trim_bench(workspace):
     else:
         held = trim.read_gain_db(trimmer.touchstone(result.code, temp, vdd))
 
-    print(f"note: schematic, trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V to code "
-          f"{result.code} ({'pass' if result.passed else 'failed part'}), held at "
+    print(f"note: {provenance(workspace.netlist.read_text())}; trimmed at {TRIM_TEMP:g} C "
+          f"and {TRIM_VDD:g} V to code {result.code} "
+          f"({'pass' if result.passed else 'failed part'}), held at "
           f"{temp:g} C and {vdd:g} V, {workspace.count} ngspice runs")
     print_figure("code", result.code)
     print_figure("err_db", abs(result.error_db))
@@ -97,6 +98,7 @@ def trim_bench(workspace):
 def plain(workspace, template):
     deck = workspace.plain(Path(template))
     log = workspace.run(deck, [])
+    print(f"note: {provenance(workspace.netlist.read_text())}")
     print(log.read_text(), end="")
 
 

@@ -191,6 +191,32 @@ def subcircuits(text):
     return cells
 
 
+def provenance(text):
+    """Which cells of a netlist come from an extraction (wiring capacitors Cw0,
+    Cw1 and so on) and which from their schematic."""
+    extracted, schematic = [], []
+    current = None
+    wired = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current, wired = words[1], False
+        elif keyword == ".ends" and current:
+            (extracted if wired else schematic).append(current)
+            current = None
+        elif current and re.fullmatch(r"cw\d+", keyword):
+            wired = True
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(extracted))
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    return "; ".join(parts)
+
+
 def units(cells, cell, collector, base, emitter):
     """Names of the npn13G2 instances of a cell on the given nets."""
     if cell.lower() not in cells:
