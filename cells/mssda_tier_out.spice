@@ -75,17 +75,6 @@ XCBY    BYP   VSS               cap_cmim w=20u l=20u
 XRBL    MID   VSS   VSS         rppd w=0.5u l=19u b=0
 
 * ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-* Ideal capacitors, estimates until the cell is drawn. CWCC is the Cc bottom
-* plate over the substrate, Metal5 area and fringe of a 17.5 um square.
-
-CWCC    IN    VSS   3.9f
-CWB3    B3    VSS   3f
-CWMID   MID   VSS   3f
-CWOUT   OUT   VSS   2f
-
-* ------------------------------------------------------------------------------
 * Operating-point start
 * ------------------------------------------------------------------------------
 .nodeset v(xq3a.t)=0 v(xq3b.t)=0 v(xq3c.t)=0
