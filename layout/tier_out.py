@@ -60,8 +60,8 @@ def grid(value):
     return round(value / GRID) * GRID
 
 
-def place(canvas, pcell, params, x, y):
-    return canvas.device(pcell, params, grid(x), grid(y))
+def place(canvas, pcell, params, x, y, rotation=0):
+    return canvas.device(pcell, params, grid(x), grid(y), rotation=rotation)
 
 
 def via(canvas, x, y, bottom, top, columns=2):
@@ -121,14 +121,6 @@ def capacitor(fields):
 
 def size(params):
     return kit.microns(params["w"]), kit.microns(params["l"])
-
-
-def place_rotated(canvas, pcell, params, x, y):
-    """A PCell turned by 90 degrees, so that an rppd runs along x to the west
-    of its origin."""
-    cell = canvas.layout.create_cell(pcell, kit.LIBRARY, params)
-    trans = pya.DCplxTrans(1.0, 90, False, pya.DVector(grid(x), grid(y)))
-    return canvas.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
 def upright_resistor(canvas, params, x, top_pad):
@@ -336,7 +328,8 @@ def draw(canvas, netlist):
     x_rbr = x_br2 + rbr_length + 2 * PAD_OFFSET
     x_vb = (math.ceil(x_rbr / pitch - 0.5) + 0.5) * pitch
     y_rbr = bottom_rail - RAIL_WIDTH / 2 - RING_GAP - RES_MARGIN - rbr_width / 2
-    place_rotated(canvas, "rppd", rbr, x_rbr - PAD_OFFSET, y_rbr - rbr_width / 2)
+    # Turned by 90 degrees, the body runs west of the origin
+    place(canvas, "rppd", rbr, x_rbr - PAD_OFFSET, y_rbr - rbr_width / 2, rotation=90)
     via(canvas, x_br2, y_rbr, "Metal1", "Metal4")
     via(canvas, x_rbr, y_rbr, "Metal1", "Metal4")
     horizontal(canvas, "Metal4", x_rbr - VIA_PAD, x_vb, y_rbr, LINK_WIDTH)
