@@ -25,16 +25,21 @@ reset
 
 save v(vsupply) i(vsupply) v(xdut.xtier1.mid) v(xdut.out1c) v(xdut.xtier2.mid)
 + v(xdut.out2) v(xdut.vb1r) v(xdut.vb2) v(xdut.xdiv.vd) v(xdut.xdiv.vq) v(xdut.xdiv.vx)
-+ i(l.xdut.xlma.l1) i(l.xdut.xlmb.l1) i(l.xdut.lrvc1) @n.xdut.xtier1.xrbl.nr1[ibody]
+
+* Q1's units, under the names that the schematic or the extraction gives them
+set q1 = ( {units mssda_tier_in mid in vss} )
+foreach unit $q1
+  save @q.xdut.xtier1.{$unit}.qnpn13g2[ic]
+end
 tran 2n 12u 0 2n uic
 linearize
 
 let supply = v(vsupply)
 let idd = -i(vsupply)
-* Ic1 from the branches around tier 1, so that no emitter is probed by name:
-* Q2's collector current from the line, its base current and the bleed
-let ic1 = i(l.xdut.xlma.l1) - i(l.xdut.xlmb.l1) + i(l.xdut.lrvc1)
-+ + @n.xdut.xtier1.xrbl.nr1[ibody]
+let ic1 = 0
+foreach unit $q1
+  let ic1 = ic1 + @q.xdut.xtier1.{$unit}.qnpn13g2[ic]
+end
 
 * Q1, Q2, Q3, Q4, Qr1, Qr2 and the divider devices
 let vq1 = v(xdut.xtier1.mid)

@@ -22,13 +22,13 @@ mssda collector-emitter voltages, settled
 * tiers are resized. The bench command fills in the reference units under the
 * names that the schematic or the extraction gives them.
 
-set emitters_q1 = 9
 set emitters_q2 = 10
-set emitters_q3 = 10
 set emitters_q4 = 1
 set emitters_qd = 1
 set emitters_qm = 1
 set emitters_qc = 1
+set q1 = ( {units mssda_tier_in mid in vss} )
+set q3 = ( {units mssda_tier_out mid b3 vss} )
 set qr1 = ( {units mssda_tier_in vb br1 vss} )
 set qr2 = ( {units mssda_tier_out vb br2 vss} )
 
@@ -92,17 +92,20 @@ while case < 3
     let cb3 = q3 - be3
     let cb4 = q4 - be4
 
-    * Collector currents from the line and route branches. Q1 and Q3 carry
-    * their cascode's emitter current less the midpoint bleed.
+    * Cascode collector currents from the line branches
     let ic2 = i(l.xdut.xlma.l1)[last] - i(l.xdut.xlmb.l1)[last]
     let ic4 = i(l.xdut.xlo1.l1)[last] - i(l.xdut.xlo2.l1)[last]
-    let ic1 = ic2 + i(l.xdut.lrvc1)[last] + @n.xdut.xtier1.xrbl.nr1[ibody]
-    let ic3 = ic4 + i(l.xdut.lrvc2)[last] + @n.xdut.xtier2.xrbl.nr1[ibody]
 
-    * Current an emitter, mA
-    let ie1 = 1000 * ic1 / $emitters_q1
+    * Current an emitter, mA, the largest unit of Q1 and Q3
+    let ie1 = 0
+    foreach unit $q1
+      let ie1 = max(ie1, 1000 * @q.xdut.xtier1.{$unit}.qnpn13g2[ic])
+    end
+    let ie3 = 0
+    foreach unit $q3
+      let ie3 = max(ie3, 1000 * @q.xdut.xtier2.{$unit}.qnpn13g2[ic])
+    end
     let ie2 = 1000 * ic2 / $emitters_q2
-    let ie3 = 1000 * ic3 / $emitters_q3
     let ie4 = 1000 * ic4 / $emitters_q4
     let ied = 1000 * @q.xdut.xdiv.xqd.qnpn13g2[ic] / $emitters_qd
     let iem = 1000 * @q.xdut.xdiv.xqm.qnpn13g2[ic] / $emitters_qm

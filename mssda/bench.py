@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from mssda import measure, trim
+from mssda import measure, post, trim
 from mssda.simulate import SimulationError, Workspace, provenance, read_columns
 
 TRIM_TEMP = 27.0
@@ -95,24 +95,28 @@ def trim_bench(workspace):
     print_figure("untrimmed_db", untrimmed)
 
 
-def plain(workspace, template):
+def plain(workspace, template, post_bench=None):
     deck = workspace.plain(Path(template))
     log = workspace.run(deck, [])
-    print(f"note: {provenance(workspace.netlist.read_text())}")
+    print(f"note: {provenance(workspace.netlist.read_text())}; "
+          f"{workspace.dropped} instances with every pin on one net left out")
     print(log.read_text(), end="")
+    if post_bench:
+        post.BENCHES[post_bench](workspace.folder)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="M-SSDA bench commands")
     parser.add_argument("bench", choices=["amp", "trim", "deck"])
     parser.add_argument("template", nargs="?", help="deck with {units ...} probes, for deck")
+    parser.add_argument("--post", choices=sorted(post.BENCHES), help="figures from the deck's data")
     args = parser.parse_args(argv)
     try:
         workspace = Workspace.from_environment()
         if args.bench == "deck":
             if not args.template:
                 raise SimulationError("deck needs a template")
-            plain(workspace, args.template)
+            plain(workspace, args.template, args.post)
         else:
             {"amp": amp, "trim": trim_bench}[args.bench](workspace)
     except (SimulationError, measure.MeasureError, trim.TrimError) as error:

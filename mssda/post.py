@@ -10,10 +10,19 @@ from pathlib import Path
 import numpy as np
 
 from mssda import measure
+from mssda.simulate import provenance
 
 CODES = range(32)
 ROUTES = ("1e-15", "0.05e-9", "0.1e-9", "0.15e-9", "0.2e-9")
 ROUTE_CODES = (0, 12, 31)
+
+
+def source(folder):
+    """Which cells of the run are extracted and which are schematic."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice")
+    if not netlist.is_file():
+        raise measure.MeasureError(f"no netlist {netlist} to say what was simulated")
+    return provenance(netlist.read_text())
 
 
 def run_folder():
@@ -48,7 +57,7 @@ def stability(folder):
     worst_k, worst_delta = worst_stability(
         (code, folder / f"stab_code{code}.s2p") for code in CODES)
 
-    print(f"note: schematic, {len(CODES)} codes; least K at code {worst_k[1]}, "
+    print(f"note: {source(folder)}; {len(CODES)} codes; least K at code {worst_k[1]}, "
           f"{worst_k[2] / 1e9:.3g} GHz; largest |Delta| at code {worst_delta[1]}, "
           f"{worst_delta[2] / 1e9:.3g} GHz")
     print(f"k_min = {worst_k[0]:.6g}")
@@ -60,7 +69,7 @@ def route_sweep(folder):
         worst_k, worst_delta = worst_stability(
             (code, folder / f"route{route}_code{code}.s2p") for code in ROUTE_CODES)
         henry = float(route)
-        print(f"note: schematic, route {henry * 1e9:.2f} nH: least K {worst_k[0]:.4g} at code "
+        print(f"note: {source(folder)}; route {henry * 1e9:.2f} nH: least K {worst_k[0]:.4g} at code "
               f"{worst_k[1]}, {worst_k[2] / 1e9:.3g} GHz; largest |Delta| {worst_delta[0]:.3g}")
         print(f"k_min_route{henry * 1e12:.0f}p = {worst_k[0]:.6g}")
 
@@ -110,7 +119,7 @@ def power(folder):
     reading = settling_index(table["time"], table["idd"])
     pdc = table["supply"][reading] * table["idd"][reading] * 1e3
 
-    print(f"note: schematic, supply ramp then reading at "
+    print(f"note: {source(folder)}; supply ramp then reading at "
           f"{table['time'][reading] * 1e6:.3g} us, the first settled sample")
     print(f"pdc_mw = {pdc:.6g}")
     print(f"settle_us = {table['time'][reading] * 1e6:.6g}")
@@ -178,19 +187,21 @@ def noise_shares(values, source_ohm=50.0):
 
 def noise(folder, rows=12):
     factor, shares = noise_shares(read_listing(folder / "noise_listing.txt"))
-    print(f"note: schematic, noise factor {factor:.3f} at 10 GHz; source 1.000")
+    print(f"note: {source(folder)}; noise factor {factor:.3f} at 10 GHz; source 1.000")
     for key, share in sorted(shares.items(), key=lambda item: -item[1])[:rows]:
         print(f"note: {key:<24s} {share:.3f}")
     print(f"f_10g = {factor:.6g}")
 
 
+BENCHES = {"stab": stability, "route": route_sweep, "power": power, "noise": noise}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="M-SSDA bench post-processing")
-    benches = {"stab": stability, "route": route_sweep, "power": power, "noise": noise}
-    parser.add_argument("bench", choices=sorted(benches))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     try:
-        benches[args.bench](run_folder())
+        BENCHES[args.bench](run_folder())
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

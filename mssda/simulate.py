@@ -32,7 +32,7 @@ class Workspace:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.netlist = Path(netlist)
+        self.netlist, self.dropped = inert_dropped(Path(netlist), self.folder / "netlist.spice")
         self.header = self._process_lines(Path(header))
         self.corner_header = Path(header).read_text()
         self.count = 0
@@ -86,6 +86,8 @@ class Workspace:
             *[f".include {path}" for path in includes],
             f".param code={int(code)} tone={tone:g} ramp={ramp:g} reference=1",
             f".include {ROOT / 'benches/testbench.spice'}",
+            *thermal_starts([self.netlist.read_text(), *[path.read_text() for path in
+                             (ROOT / "netlist/mssda.spice", ROOT / "benches/testbench.spice")]]),
             ".control",
             control.strip(),
             ".endc",
@@ -101,17 +103,29 @@ class Workspace:
         Each {units CELL C B E} in the deck becomes the instance names of the
         npn13G2 units of CELL on those collector, base and emitter nets, as the
         sign-off netlist names them, so that a probe still reaches every emitter
-        once the extraction has renamed them.
+        once the extraction has renamed them. The deck's own copy of a cell that
+        the sign-off netlist holds is dropped, and every npn13G2 gets its
+        thermal start.
         """
         cells = subcircuits(self.netlist.read_text())
         lines = template.read_text().splitlines()
         text = [lines[0], self.corner_header, f".include {self.netlist}"]
         for line in lines[1:]:
             include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+            if include and Path(include.group(1)).stem.lower() in cells:
+                continue
             if include and not Path(include.group(1)).is_absolute():
                 line = f".include {ROOT / include.group(1)}"
             text.append(UNITS.sub(lambda found: " ".join(units(cells, *found.group(1).split())),
                                   line))
+        sources = [self.netlist.read_text(), "\n".join(text)]
+        for line in text:
+            include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+            if include and Path(include.group(1)).is_file() and ROOT in Path(include.group(1)).parents:
+                sources.append(Path(include.group(1)).read_text())
+        control = next((index for index, line in enumerate(text)
+                        if line.strip().lower() == ".control"), len(text))
+        text[control:control] = thermal_starts(sources)
         path = self.folder / template.name
         path.write_text("\n".join(text) + "\n")
         return path
@@ -169,6 +183,31 @@ wrdata {name}.tone v(port2)
         return [self.folder / output for output in outputs]
 
 
+def inert_dropped(source, target):
+    """A copy of a netlist without the instances whose every pin is on one net.
+
+    Such an instance (a row-end dummy of a drawn cell) carries no current and
+    no signal, but an npn13G2 at zero current leaves the operating point to
+    gmin stepping, whatever its thermal start. Returns the copy and the count
+    of instances dropped.
+    """
+    if not source.is_file():
+        raise SimulationError(f"no netlist {source}")
+    kept = []
+    dropped = 0
+    for line in re.sub(r"\n\+", " ", source.read_text()).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and not words[0].startswith("*"):
+            model = max(index for index, word in enumerate(words) if "=" not in word)
+            nets = {word.lower() for word in words[1:model]}
+            if model > 2 and len(nets) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    target.write_text("\n".join(kept) + "\n")
+    return target, dropped
+
+
 UNITS = re.compile(r"\{units\s+([^}]*)\}")
 
 
@@ -215,6 +254,64 @@ def provenance(text):
     if schematic:
         parts.append("schematic " + ", ".join(schematic))
     return "; ".join(parts)
+
+
+def thermal_starts(texts):
+    """A nodeset of zero rise on the thermal node of every npn13G2 under the
+    top level of the given texts.
+
+    The cells start their own thermal nodes on the schematic, but an extraction
+    renames the units and drops the nodesets, and an npn13G2 left to find its
+    own temperature can stop the operating point at a singular matrix.
+    """
+    cells = {}
+    top = []
+    for text in texts:
+        for name, lines in subcircuits(text).items():
+            cells.setdefault(name, lines)
+        top.extend(outside_subcircuits(text))
+
+    def model(words):
+        return next((word for word in reversed(words[1:]) if "=" not in word), "")
+
+    starts = []
+
+    def walk(path, cell, depth):
+        if depth > 8:
+            raise SimulationError(f"{path} nests too deep")
+        for words in cells[cell]:
+            name = model(words)
+            if name == "npn13g2":
+                starts.append(f"{path}.{words[0]}.t")
+            elif name in cells:
+                walk(f"{path}.{words[0]}", name, depth + 1)
+
+    for words in top:
+        name = model(words)
+        if name == "npn13g2":
+            starts.append(f"{words[0]}.t")
+        elif name in cells:
+            walk(words[0], name, 1)
+    return [f".nodeset v({node})=0" for node in dict.fromkeys(starts)]
+
+
+def outside_subcircuits(text):
+    """Instance lines of a netlist's top level, continuations joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = []
+    depth = 0
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0 and keyword.startswith("x"):
+            lines.append([word.lower() for word in words])
+    return lines
 
 
 def units(cells, cell, collector, base, emitter):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mssda.simulate import SimulationError, provenance, subcircuits, units
+from mssda.simulate import SimulationError, inert_dropped, provenance, subcircuits, units
 
 CELLS = (Path(__file__).parent / "cases/netlists/cells.spice").read_text()
 
@@ -32,3 +32,11 @@ def test_missing_units_fail():
 
 def test_provenance():
     assert provenance(CELLS) == "extracted mssda_tier_in; schematic mssda_tier_out"
+
+
+def test_inert_instances_dropped(tmp_path):
+    copy, dropped = inert_dropped(Path(__file__).parent / "cases/netlists/cells.spice",
+                                  tmp_path / "netlist.spice")
+    assert dropped == 1
+    text = copy.read_text()
+    assert "X20 " not in text and "X19 VB" in text and "Nx=1" in text

@@ -9,6 +9,7 @@ X10 mid IN VSS VSS npn13g2 nx=1
 X11 mid IN VSS VSS npn13g2 nx=1
 XQ2 OUT VCAS mid VSS npn13g2 nx=10
 X19 VB VSS VSS VSS npn13g2 nx=1
+X20 VSS VSS VSS VSS npn13g2 nx=1
 Cw0 IN VSS 1.0e-14
 .ends
 
