@@ -14,7 +14,7 @@ bias block with its tier loads, code 12
 * The PTAT sink needs 0.3 V across it like the transistor that it stands for,
 * so it cannot drive the pin below ground while VCC ramps.
 
-VSUP   vsup   0      pwl(0 0 1u {vdd})
+VSUP   vsup   0      dc {vdd} pwl(0 0 1u {vdd})
 LGRID  vsup   vgrid  0.2n
 RGRID  vgrid  vcc    0.1
 VMBIAS vcc    vccb   0
@@ -48,6 +48,9 @@ XBIAS  iref i2 vb1f vb2f vgp vccb 0                mssda_bias
 
 * Feed currents I1 and I2, read between the bias block and its loads
 VMB1   vb1f   vb1    0
+
+* AC probe of VB1, which returns the input termination to ground
+IVB1   0      vb1    dc 0 ac 1
 VMB2   vb2f   vb2    0
 
 * ------------------------------------------------------------------------------
@@ -89,5 +92,11 @@ meas tran vb1_v   avg v(vb1)  from=29u to=30u
 meas tran vb2_v   avg v(vb2)  from=29u to=30u
 meas tran viref_v avg v(iref) from=29u to=30u
 meas tran icc_ma  avg icc_ma  from=29u to=30u
+
+* VB1 impedance at 1 GHz, from the operating point at full supply
+op
+ac lin 1 1e9 1e9
+let zvb1_ohm = mag(v(vb1))
+print zvb1_ohm
 .endc
 .end

@@ -141,6 +141,14 @@ let cin_ff = 1e15*imag(yin)/(2*pi*10e9)
 let gin_ms = 1000*real(yin)
 let gm_ms = 1000*mag(i(VSOUT)/v(IN))
 print cin_ff gin_ms gm_ms
+set gm_10g = "$&gm_ms"
+destroy all
+
+* Transfer at the band edge, which Cc's division, B3 and MID set
+ac lin 1 32e9 32e9
+let gm_32g_ms = 1000*mag(i(VSOUT)/v(IN))
+let gm_droop_db = 20*log10(gm_32g_ms/$gm_10g)
+print gm_32g_ms gm_droop_db
 destroy all
 
 * Output side at 10 GHz, driven from the load
