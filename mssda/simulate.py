@@ -211,10 +211,12 @@ def inert_dropped(source, target):
 UNITS = re.compile(r"\{units\s+([^}]*)\}")
 
 
-def subcircuits(text):
-    """Instance lines of each subcircuit of a netlist, continuations joined."""
+def instances(text):
+    """Instance lines of each subcircuit of a netlist and of its top level,
+    continuations joined and lowered."""
     joined = re.sub(r"\n\+", " ", text)
     cells = {}
+    top = []
     current = None
     for line in joined.splitlines():
         words = line.split()
@@ -225,9 +227,14 @@ def subcircuits(text):
             current = cells.setdefault(words[1].lower(), [])
         elif keyword == ".ends":
             current = None
-        elif current is not None and keyword.startswith("x"):
-            current.append([word.lower() for word in words])
-    return cells
+        elif keyword.startswith("x"):
+            (top if current is None else current).append([word.lower() for word in words])
+    return cells, top
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit of a netlist."""
+    return instances(text)[0]
 
 
 def provenance(text):
@@ -267,9 +274,10 @@ def thermal_starts(texts):
     cells = {}
     top = []
     for text in texts:
-        for name, lines in subcircuits(text).items():
+        found, outside = instances(text)
+        for name, lines in found.items():
             cells.setdefault(name, lines)
-        top.extend(outside_subcircuits(text))
+        top.extend(outside)
 
     def model(words):
         return next((word for word in reversed(words[1:]) if "=" not in word), "")
@@ -293,25 +301,6 @@ def thermal_starts(texts):
         elif name in cells:
             walk(words[0], name, 1)
     return [f".nodeset v({node})=0" for node in dict.fromkeys(starts)]
-
-
-def outside_subcircuits(text):
-    """Instance lines of a netlist's top level, continuations joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    lines = []
-    depth = 0
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-        elif depth == 0 and keyword.startswith("x"):
-            lines.append([word.lower() for word in words])
-    return lines
 
 
 def units(cells, cell, collector, base, emitter):

@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mssda import measure, post
+
+CELLS = Path(__file__).parent / "cases/netlists/cells.spice"
 
 
 def exponential_start(tau, end=12e-6, step=2e-9):
@@ -58,11 +61,14 @@ def write_power(folder, peak_first):
 
 
 @pytest.mark.parametrize("peak_first", [True, False])
-def test_power_figures(tmp_path, capsys, peak_first):
+def test_power_figures(tmp_path, capsys, monkeypatch, peak_first):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     write_power(tmp_path, peak_first)
+    (tmp_path / "cells.spice").write_text(CELLS.read_text())
     post.power(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                   if " = " in line)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "note: extracted mssda_tier_in; schematic mssda_tier_out;" in out
     assert float(figures["pdc_mw"]) == pytest.approx(2.5 * 6.7, rel=1e-3)
     assert float(figures["ic1_ma"]) == pytest.approx(0.44 * 6.7, rel=1e-3)
     assert float(figures["vce_peak_v"]) == pytest.approx(1.45)
