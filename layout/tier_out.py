@@ -1,5 +1,5 @@
 # ==============================================================================
-# tier_out.py    Output-tier cell: mirror rows, cascode and coupling
+# tier_out.py    Output-tier cell: mirrored unit rows, cascode and coupling
 # ==============================================================================
 
 import math
@@ -12,44 +12,57 @@ import kit
 # Widths and clearances (um)
 # ------------------------------------------------------------------------------
 
-MID_WIDTH      = 0.8     # one row of Q3 collectors
-MID_JOIN_WIDTH = 1.4     # both rows, on to Q4
+MID_WIDTH      = 0.7     # one row of Q3 collectors, 0.7 mA at most
+MID_JOIN_WIDTH = 1.4     # both rows, on to Q4 and the bleed
 B3_WIDTH       = 0.5
+BR2_WIDTH      = 0.4
+STUB_WIDTH     = 0.3
 VB_WIDTH       = 0.8
-BR2_WIDTH      = 0.5
+VB_LINK_WIDTH  = 1.4
 LINK_WIDTH     = 0.8
-VB_LINK_WIDTH  = 1.4     # both rows of Qr2 collectors
-STUB_WIDTH     = 0.6
-PAD_STUB_WIDTH = 0.7
-STRAP_WIDTH    = 1.8     # Metal1 over each dummy, rail to rail
+STRAP_WIDTH    = 1.8     # Metal1 over each dummy, base to rail
 RAIL_WIDTH     = 1.2
 TAP_LENGTH     = 1.0
 TAP_STEP       = 5.0
 VSS_PORT_WIDTH = 4.0
-OUT_WIDTH      = 1.5
+OUT_WIDTH      = 1.4
 VCAS_WIDTH     = 0.8
+BASE_WIDTH     = 0.5     # Q4 base to RBY
 TAB_WIDTH      = 1.0
-OUT_LIFT       = 0.1     # clears OUT from the MID bus on the same metal
+PORT_DEPTH     = 1.0
 
+COLLECTOR_LIFT = 0.6     # unit stacks moved off the emitter Metal2
+BASE_LIFT      = 0.5
+VB_SPACE       = 1.5     # MID bus to VB bus, across layers
+M2_SPACE       = 0.24    # M2.e, wide lines
 VIA_PAD        = 0.31    # half size of a 2 x 2 via_stack pad
 VIA_OVERLAP    = 0.06
-METAL_SPACE    = 0.24
+OUT_LIFT       = 0.5     # OUT stack clear of the MID stack below
 TAP_GAP        = 0.4     # tap active to the npn ring's pSD (pSD.b)
 PLATE_GAP      = 0.3     # Metal5 island to a MIM bottom plate
-LINK_PLATE_GAP = 1.2     # B3 link to Cc's bottom plate, both on Metal5
 RING_GAP       = 0.4     # resistor EXTBlock to an npn ring
 TM1_PAD        = 0.82    # half size of the TopMetal1 pad of a via_stack
 
+COLLECTOR_VIAS = 2       # 0.14 mA a Q3 unit
+OUT_VIAS       = 3       # columns of the 2-row stack under OUT
+
 GRID           = 0.005
-RF_METAL       = "Metal5"  # MID and B3, as far from the substrate as the plates allow
-LINK_COLUMN    = 2       # VB and BR2 links cross the rows after this column
+RF_METAL       = "Metal5"  # MID and B3, as far from the substrate as the MIM allows
 
 # rppd end pads and MIM plates around the PCell origin
 PAD_OFFSET     = 0.28    # pad centre beyond each end of the body
 RES_MARGIN     = 0.2     # EXTBlock beyond the body's sides
 RES_END        = 0.61    # EXTBlock beyond the body's ends
 PLATE_MARGIN   = 0.6     # Metal5 beyond the MIM
-TOP_INSET      = 0.115   # TopMetal1 inside the MIM
+
+# Single-row via stacks
+VIA_SIZE       = 0.19
+VIA_PITCH      = 0.41
+VIA_END        = 0.05    # metal beyond the end vias (V1.c1 and up)
+VIA_SIDE       = 0.01
+PAD_AREA       = 0.144   # least Metal2 to Metal5 area (M2.d to M5.d)
+PAD_SIDE       = 0.38    # square pad of one via, just above PAD_AREA
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 
 # ------------------------------------------------------------------------------
@@ -60,8 +73,12 @@ def grid(value):
     return round(value / GRID) * GRID
 
 
-def place(canvas, pcell, params, x, y, rotation=0):
-    return canvas.device(pcell, params, grid(x), grid(y), rotation=rotation)
+def grid_up(value):
+    return math.ceil(value / GRID - 1e-6) * GRID
+
+
+def place(canvas, pcell, params, x, y, rotation=0, mirror=False):
+    return canvas.device(pcell, params, grid(x), grid(y), rotation=rotation, mirror=mirror)
 
 
 def via(canvas, x, y, bottom, top, columns=2):
@@ -84,30 +101,31 @@ def vertical(canvas, layer, x, y1, y2, width):
     return box(canvas, layer, x - width / 2, y1, x + width / 2, y2)
 
 
-def interleave(first, second):
-    order = []
-    for index in range(max(len(first), len(second))):
-        order += first[index:index + 1] + second[index:index + 1]
-    return order
+def stack_pad(columns):
+    """Width and height of the pads of a single-row via stack."""
+    width = max(columns * VIA_PITCH - VIA_PITCH + VIA_SIZE + 2 * VIA_END, PAD_SIDE)
+    height = max(VIA_SIZE + 2 * VIA_SIDE, grid_up(PAD_AREA / width))
+    return width, height
 
 
-def terminals(canvas, instance):
-    """Collector, base and emitter boxes of a placed npn13G2."""
-    metal1 = sorted(canvas.shapes(instance, "Metal1"), key=lambda box: box.center().y)
-    emitter = canvas.shapes(instance, "Metal2")[0]
-    return metal1[-1], metal1[0], emitter
+def stack(canvas, x, y, bottom, top, columns=1):
+    """One row of vias from a metal up to another, centred at (x, y).
+
+    The kit's via_stack draws its 1 x 1 pads below the least metal area, so
+    these pads are grown to it."""
+    metals = kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]
+    width, height = stack_pad(columns)
+    for metal in metals:
+        box(canvas, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for metal in metals[:-1]:
+        for column in range(columns):
+            centre = x + (column - (columns - 1) / 2) * VIA_PITCH
+            box(canvas, CUTS[metal], centre - VIA_SIZE / 2, y - VIA_SIZE / 2,
+                centre + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
 
-def active_ring(canvas, instance):
-    """Outer box and hole of an npn13G2's Activ ring, so that neighbours can
-    share one ring."""
-    region = pya.Region(instance.cell.begin_shapes_rec(canvas.layer("Activ")))
-    region.transform(instance.cplx_trans)
-    for polygon in region.merged().each():
-        if polygon.holes():
-            hole = pya.Polygon(list(polygon.each_point_hole(0))).bbox()
-            return polygon.bbox().to_dtype(canvas.layout.dbu), hole.to_dtype(canvas.layout.dbu)
-    raise RuntimeError("npn13G2 has no Activ ring")
+def metal1_boxes(canvas, instance, key):
+    return sorted(canvas.shapes(instance, "Metal1"), key=key)
 
 
 def resistor(fields):
@@ -132,6 +150,17 @@ def upright_resistor(canvas, params, x, top_pad):
     return bottom - PAD_OFFSET
 
 
+def lying_resistor(canvas, params, west_pad, y):
+    """An rppd along x, centred on y, with its west pad centred at west_pad.
+    Returns the instance and its west and east pads."""
+    width, length = size(params)
+    # Turned by 90 degrees, the body runs west of the origin
+    device = place(canvas, "rppd", params, west_pad + PAD_OFFSET + length, y - width / 2,
+                   rotation=90)
+    pads = metal1_boxes(canvas, device, lambda shape: shape.center().x)
+    return device, pads[0], pads[-1]
+
+
 def tap_rail(canvas, x1, x2, y):
     """A ptap1 strip under Metal1 and a Metal2 rail, on VSS."""
     place(canvas, "ptap1", {"w": kit.um(x2 - x1), "l": kit.um(TAP_LENGTH)}, x1,
@@ -141,6 +170,51 @@ def tap_rail(canvas, x1, x2, y):
     for index in range(count):
         x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
         via(canvas, x, y, "Metal1", "Metal2")
+
+
+def row_order(rf, reference):
+    """Row A of the pair, reference units at both ends and the RF units spread
+    evenly between them. Row B is row A turned end for end, so both kinds
+    share the array's centre."""
+    length = (rf + reference) // 2
+    count = rf // 2
+    if rf % 2 or reference % 2 or reference < 4 or count > length - 2:
+        raise ValueError(f"no mirrored rows for {rf} RF and {reference} reference units")
+    order = ["R"] * length
+    for index in range(count):
+        order[1 + int((index + 0.5) * (length - 2) / count)] = "Q"
+    return order
+
+
+def profile(canvas, instance):
+    """Terminal, ring and pSD extents of an npn13G2 placed at the origin."""
+    metal1 = metal1_boxes(canvas, instance, lambda shape: shape.center().y)
+    region = pya.Region(instance.cell.begin_shapes_rec(canvas.layer("Activ")))
+    for polygon in region.merged().each():
+        if polygon.holes():
+            hole = pya.Polygon(list(polygon.each_point_hole(0))).bbox()
+            return {"collector": metal1[-1], "base": metal1[0],
+                    "emitter": canvas.shapes(instance, "Metal2")[0],
+                    "outer": polygon.bbox().to_dtype(canvas.layout.dbu),
+                    "hole": hole.to_dtype(canvas.layout.dbu),
+                    "psd": canvas.shapes(instance, "pSD")[0]}
+    raise RuntimeError("npn13G2 has no Activ ring")
+
+
+class Row:
+    """One unit row; u runs away from the gap, towards the collectors."""
+
+    def __init__(self, origin, sign, order):
+        self.origin, self.sign, self.order = origin, sign, order
+
+    def y(self, u):
+        return self.origin + self.sign * u
+
+    def band(self, canvas, layer, x1, x2, u1, u2):
+        return box(canvas, layer, x1, self.y(u1), x2, self.y(u2))
+
+    def columns(self, kind):
+        return [index for index, unit in enumerate(self.order) if unit == kind]
 
 
 # ------------------------------------------------------------------------------
@@ -158,240 +232,227 @@ def draw(canvas, netlist):
     cc = capacitor(kit.instances(netlist, "XCC")[0])
     cby = capacitor(kit.instances(netlist, "XCBY")[0])
 
-    # --------------------------------------------------------------------------
-    # Row order
-    # --------------------------------------------------------------------------
-    # Row A (upper) runs Q R Q R ..., row B the opposite phase, both in the
-    # same orientation, so that Q3 and Qr2 share one centroid.
-
-    half_q, half_r = len(q3) // 2, len(qr2) // 2
-    rows = [interleave(["Q"] * half_q, ["R"] * half_r),
-            interleave(["R"] * (len(qr2) - half_r), ["Q"] * (len(q3) - half_q))]
-    rows = [["D"] + row + ["D"] for row in rows]
-    emitters = {"Q": {"Nx": int(kit.parameter(q3[0], "Nx"))},
-                "R": {"Nx": int(kit.parameter(qr2[0], "Nx"))},
-                "D": {"Nx": 1}}
+    units = {"Q": {"Nx": int(kit.parameter(q3[0], "Nx"))},
+             "R": {"Nx": int(kit.parameter(qr2[0], "Nx"))},
+             "D": {"Nx": 1}}
 
     # --------------------------------------------------------------------------
-    # Mirror rows
+    # Unit geometry
     # --------------------------------------------------------------------------
-    # Row B's first dummy sits at the origin. Neighbours share one Activ ring,
-    # which passes DRC and LVS and shortens every bus. The RF buses (MID, B3)
-    # run on Metal5 over the collector and base pads, the DC buses (VB, BR2)
-    # on Metal2 beside them.
+    # Row B is row A mirrored about the gap between them, where the bases of
+    # both rows face the B3 bus. Neighbours share one Activ ring, also across
+    # the gap, which passes DRC and LVS.
 
-    first = place(canvas, "npn13G2", emitters["D"], 0, 0)
-    ring = canvas.shapes(first, "pSD")[0]
-    collector, base, emitter = terminals(canvas, first)
-    y_emitter, emitter_height = emitter.center().y, emitter.height()
-    outer, hole = active_ring(canvas, first)
+    probe = place(canvas, "npn13G2", units["D"], 0, 0)
+    shape = profile(canvas, probe)
+    probe.delete()
+    collector = (shape["collector"].bottom, shape["collector"].top)
+    base = (shape["base"].bottom, shape["base"].top)
+    emitter = (shape["emitter"].bottom, shape["emitter"].top)
+    outer, hole, psd = shape["outer"], shape["hole"], shape["psd"]
+
     pitch = outer.right - hole.left
-    row_pitch = outer.top - hole.bottom
+    gap = -hole.bottom - outer.bottom          # row A above row B, one ring between
+    u_gap = -gap / 2
 
-    y_mid = collector.top + VIA_OVERLAP + VIA_PAD
-    y_b3 = base.bottom - VIA_OVERLAP - VIA_PAD
-    y_vb = y_mid + VIA_PAD + METAL_SPACE + VB_WIDTH / 2
-    y_br2 = y_b3 - VIA_PAD - METAL_SPACE - BR2_WIDTH / 2
+    order = row_order(len(q3), len(qr2))
+    rows = {"A": Row(gap, 1, ["D"] + order + ["D"]),
+            "B": Row(0.0, -1, ["D"] + order[::-1] + ["D"])}
+    count = len(rows["A"].order)
+    y_gap = rows["A"].y(u_gap)
 
-    origins = [row_pitch, 0.0]
-    places = {}
-    for row, origin in zip(rows, origins):
-        for index, kind in enumerate(row):
+    collector_pad = stack_pad(COLLECTOR_VIAS)
+    base_pad = stack_pad(1)
+    u_collector = collector[1] - collector_pad[1] / 2 + COLLECTOR_LIFT
+    u_base = emitter[0] - M2_SPACE - base_pad[1] / 2 - BASE_LIFT
+    u_mid = (u_collector - collector_pad[1] / 2, u_collector - collector_pad[1] / 2 + MID_WIDTH)
+    u_vb = u_mid[1] + VB_SPACE + VB_WIDTH / 2
+    u_rail = max(psd.top + TAP_GAP + TAP_LENGTH / 2,
+                 u_vb + VB_WIDTH / 2 + M2_SPACE + RAIL_WIDTH / 2)
+
+    q_columns = sorted({index for row in rows.values() for index in row.columns("Q")})
+    r_columns = sorted({index for row in rows.values() for index in row.columns("R")})
+    x_link = (q_columns[-1] + 0.5) * pitch   # MID across the array
+    x_vb = (r_columns[0] - 0.5) * pitch      # VB across the array
+    x_br2 = (r_columns[0] + 0.5) * pitch     # BR2 out of the gap
+    west = psd.left
+
+    # --------------------------------------------------------------------------
+    # Unit rows
+    # --------------------------------------------------------------------------
+
+    for row in rows.values():
+        for index, kind in enumerate(row.order):
             x = index * pitch
-            if origin == 0 and index == 0:
-                device = first
-            else:
-                device = place(canvas, "npn13G2", emitters[kind], x, origin)
-            collector, base, _ = terminals(canvas, device)
-            places.setdefault((origin, kind), []).append(x)
+            place(canvas, "npn13G2", units[kind], x, row.origin, mirror=row.sign < 0)
 
             if kind == "Q":
-                vertical(canvas, "Metal1", x, collector.bottom, origin + y_mid, PAD_STUB_WIDTH)
-                via(canvas, x, origin + y_mid, "Metal1", RF_METAL)
-                vertical(canvas, "Metal1", x, origin + y_b3, base.top, PAD_STUB_WIDTH)
-                via(canvas, x, origin + y_b3, "Metal1", RF_METAL)
+                stack(canvas, x, row.y(u_collector), "Metal1", RF_METAL, columns=COLLECTOR_VIAS)
+                stack(canvas, x, row.y(u_base), "Metal1", RF_METAL)
+                row.band(canvas, "Metal1", x - collector_pad[0] / 2, x + collector_pad[0] / 2,
+                         collector[0], u_collector)
+                row.band(canvas, "Metal1", x - base_pad[0] / 2, x + base_pad[0] / 2,
+                         base[1], u_base)
+                vertical(canvas, RF_METAL, x, row.y(u_base), y_gap, base_pad[0])
             elif kind == "R":
-                vertical(canvas, "Metal1", x, collector.bottom, origin + y_vb, STUB_WIDTH)
-                via(canvas, x, origin + y_vb, "Metal1", "Metal2")
-                vertical(canvas, "Metal1", x, origin + y_br2, base.top, STUB_WIDTH)
-                via(canvas, x, origin + y_br2, "Metal1", "Metal2")
+                row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
+                         collector[0], u_vb)
+                stack(canvas, x, row.y(u_vb), "Metal1", "Metal2", columns=2)
+                row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
+                         base[1], u_gap)
+            else:
+                row.band(canvas, "Metal1", x - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2,
+                         base[0], u_rail)
 
-    x_last = (len(rows[0]) - 1) * pitch
-    west = ring.left
-    east = x_last + ring.right
-    for origin in origins:
-        horizontal(canvas, "Metal2", -STRAP_WIDTH / 2, x_last + STRAP_WIDTH / 2,
-                   origin + y_emitter, emitter_height)
-
-    # --------------------------------------------------------------------------
-    # Substrate rails and dummy straps
-    # --------------------------------------------------------------------------
-
-    top_rail = row_pitch + ring.top + TAP_GAP + TAP_LENGTH / 2
-    bottom_rail = ring.bottom - TAP_GAP - TAP_LENGTH / 2
-    for x in (0.0, x_last):
-        vertical(canvas, "Metal1", x, bottom_rail, top_rail, STRAP_WIDTH)
+        # Emitters along the row, out through the dummies to the rail
+        row.band(canvas, "Metal2", -STRAP_WIDTH / 2, (count - 1) * pitch + STRAP_WIDTH / 2,
+                 emitter[0], emitter[1])
 
     # --------------------------------------------------------------------------
-    # East column: Q4, its base bypass and the bleed
+    # East end: Q4, its base bypass and the output
     # --------------------------------------------------------------------------
+    # Q4 ends row A beyond its dummy and shares the ring, so that OUT is short.
+    # MID comes along the gap line and up into its emitter.
 
-    rbl_width, rbl_length = size(rbl)
-    rby_width, rby_length = size(rby)
-    cby_width, cby_length = size(cby)
+    x_q4 = count * pitch
+    y_q4 = rows["A"].origin
+    cascode = place(canvas, "npn13G2", {"Nx": int(kit.parameter(q4, "Nx"))}, x_q4, y_q4)
+    q4_collector, q4_base = (metal1_boxes(canvas, cascode, lambda s: s.center().y)[index]
+                             for index in (-1, 0))
+    q4_emitter = canvas.shapes(cascode, "Metal2")[0]
+    q4_psd = canvas.shapes(cascode, "pSD")[0]
+    via(canvas, x_q4, q4_emitter.center().y, "Metal2", RF_METAL)
 
-    x_link = east + 0.6 + LINK_WIDTH / 2
-    x_rbl = x_link + LINK_WIDTH / 2 + 0.5 + rbl_width / 2 + RES_MARGIN
-    x_vcas = x_rbl + rbl_width / 2 + RES_MARGIN + 0.6 + VCAS_WIDTH / 2
-    plate_west = x_vcas + VCAS_WIDTH / 2 + 0.5
-    plate_east = plate_west + cby_width + 2 * PLATE_MARGIN
+    # RBY on its side east of Q4, its west pad on Q4's base
+    rby_west = q4_psd.right + RING_GAP + RES_END - PAD_OFFSET
+    _, vcas_pad, byp_pad = lying_resistor(canvas, rby, rby_west, y_q4)
+    box(canvas, "Metal1", x_q4, q4_base.top - BASE_WIDTH, vcas_pad.right, q4_base.top)
 
-    # Q4 at the east edge, its emitter on row A's MID bus
-    q4_params = {"Nx": int(kit.parameter(q4, "Nx"))}
-    x_q4 = plate_east - ring.right
-    y_q4 = row_pitch + y_mid
-    cascode = place(canvas, "npn13G2", q4_params, x_q4, y_q4 - y_emitter)
-    q4_collector, q4_base, q4_emitter = terminals(canvas, cascode)
-    q4_ring = canvas.shapes(cascode, "pSD")[0]
-    x_q4 = q4_emitter.center().x
-    plate_east = max(plate_east, q4_ring.right)
-
-    # RBY under Q4's base, CBY under RBY
-    y_rby = q4_ring.bottom - RING_GAP - RES_END - rby_length
-    damping = place(canvas, "rppd", rby, plate_east - RES_MARGIN - rby_width, y_rby)
-    rby_pads = sorted(canvas.shapes(damping, "Metal1"), key=lambda box: box.center().y)
-    byp_pad, vcas_pad = rby_pads[0], rby_pads[-1]
-    vertical(canvas, "Metal1", x_q4, vcas_pad.bottom, q4_base.top, 1.0)
-
-    y_byp = byp_pad.bottom + 0.04 - VIA_PAD
-    byp_columns = max(2, int(byp_pad.width() / 2.5))
-    byp_x = [byp_pad.left + 1.0 + index * (byp_pad.width() - 2.0) / (byp_columns - 1)
+    # BYP up to CBY's top plate
+    byp_columns = max(2, int(byp_pad.height() / 2.5))
+    byp_y = [byp_pad.bottom + 1.0 + index * (byp_pad.height() - 2.0) / (byp_columns - 1)
              for index in range(byp_columns)]
-    for x in byp_x:
-        via(canvas, x, y_byp, "Metal1", "TopMetal1")
+    x_byp = byp_pad.center().x
+    for y in byp_y:
+        via(canvas, x_byp, y, "Metal1", "TopMetal1")
 
-    plate_top = y_byp - VIA_PAD - PLATE_GAP
+    cc_width, cc_length = size(cc)
+    _, cby_length = size(cby)
+    plate_west = x_byp + VIA_PAD + PLATE_GAP
+    plate_top = max(rows["A"].y(u_rail) + RAIL_WIDTH / 2,
+                    y_gap + cc_length / 2 + PLATE_MARGIN)
     plate_bottom = plate_top - cby_length - 2 * PLATE_MARGIN
-    place(canvas, "cmim", cby, plate_west + PLATE_MARGIN, plate_bottom + PLATE_MARGIN)
-    box(canvas, "TopMetal1", byp_x[0] - TM1_PAD, plate_top - PLATE_MARGIN - TOP_INSET - 1.0,
-        byp_x[-1] + TM1_PAD, y_byp + TM1_PAD)
+    bypass = place(canvas, "cmim", cby, plate_west + PLATE_MARGIN, plate_bottom + PLATE_MARGIN)
+    cby_top = canvas.shapes(bypass, "TopMetal1")[0]
+    box(canvas, "TopMetal1", x_byp - TM1_PAD, byp_y[0] - TM1_PAD, cby_top.left + 1.0,
+        byp_y[-1] + TM1_PAD)
 
-    # OUT straight up from Q4's collector and out to the east edge on Metal5
+    # OUT straight up from Q4's collector
     y_out = q4_collector.top + VIA_OVERLAP + VIA_PAD + OUT_LIFT
     box(canvas, "Metal1", q4_collector.left, q4_collector.bottom, q4_collector.right,
         y_out + VIA_PAD)
-    via(canvas, x_q4, y_out, "Metal1", "Metal5", columns=3)
-    out_wire = horizontal(canvas, "Metal5", x_q4 - 0.6, plate_east, y_out, OUT_WIDTH)
-
-    # VCAS from RBY's upper pad west and down to the south edge on Metal4
-    x_tap = vcas_pad.left + 0.5
-    y_tap = vcas_pad.center().y
-    via(canvas, x_tap, y_tap, "Metal1", "Metal4")
-    horizontal(canvas, "Metal4", x_vcas - VCAS_WIDTH / 2, x_tap, y_tap, VCAS_WIDTH)
-
-    # Bleed from MID_B down to CBY's bottom plate
-    y_rbl = upright_resistor(canvas, rbl, x_rbl, y_mid)
-    via(canvas, x_rbl, y_mid, "Metal1", RF_METAL)
-    via(canvas, x_rbl, y_rbl, "Metal1", "Metal5")
-    horizontal(canvas, "Metal5", x_rbl - VIA_PAD, plate_west + PLATE_MARGIN, y_rbl, TAB_WIDTH)
+    via(canvas, x_q4, y_out, "Metal1", "Metal5", columns=OUT_VIAS)
 
     # --------------------------------------------------------------------------
-    # West edge: Cc, the B3 link and RB2
+    # West end: RB2 and Cc
     # --------------------------------------------------------------------------
-    # The B3 link stands right at the row ends, so that both B3 buses stay
-    # short. RB2 hangs from its foot.
+    # RB2's upper pad sits on the gap line, where B3 goes up to Cc's top plate.
 
-    rb2_width, rb2_length = size(rb2)
-    rbr_width, rbr_length = size(rbr)
-    cc_width, cc_length = size(cc)
-    row_a, row_b = origins
+    rb2_width, _ = size(rb2)
+    x_rb2 = west - RING_GAP - RES_MARGIN - rb2_width / 2
+    y_rb2 = upright_resistor(canvas, rb2, x_rb2, y_gap)
+    stack(canvas, x_rb2, y_gap, "Metal1", "Metal5")
+    via(canvas, x_rb2, y_gap, "Metal5", "TopMetal1")
+    stack(canvas, x_rb2, y_rb2, "Metal1", "Metal3")
+    horizontal(canvas, "Metal3", x_rb2, x_vb, y_rb2, LINK_WIDTH)
 
-    x_b3 = west - RING_GAP - RES_MARGIN - rb2_width / 2
-    y_rb2 = upright_resistor(canvas, rb2, x_b3, y_b3)
-    via(canvas, x_b3, y_b3, "Metal1", RF_METAL)
-
-    y_cc = y_b3 + row_pitch / 2
-    cc_east = x_b3 - B3_WIDTH / 2 - LINK_PLATE_GAP
+    cc_east = x_rb2 - VIA_PAD - PLATE_GAP
     cc_west = cc_east - cc_width - 2 * PLATE_MARGIN
-    place(canvas, "cmim", cc, cc_west + PLATE_MARGIN, y_cc - cc_length / 2)
-    via(canvas, x_b3, y_cc, RF_METAL, "TopMetal1")
-    box(canvas, "TopMetal1", cc_east - PLATE_MARGIN - TOP_INSET - 1.0, y_cc - TM1_PAD,
-        x_b3 + TM1_PAD, y_cc + TM1_PAD)
+    coupling = place(canvas, "cmim", cc, cc_west + PLATE_MARGIN, y_gap - cc_length / 2)
+    cc_top = canvas.shapes(coupling, "TopMetal1")[0]
+    horizontal(canvas, "TopMetal1", cc_top.right - 1.0, x_rb2, y_gap, 2 * TM1_PAD)
 
     # --------------------------------------------------------------------------
-    # VB and BR2 links over the rows, RBR below them
-    # --------------------------------------------------------------------------
-    # Metal4 links cross the rows between two columns, clear of the RF via
-    # stacks; RBR lies along the lower rail between them.
-
-    x_br2 = (LINK_COLUMN + 0.5) * pitch
-    x_rbr = x_br2 + rbr_length + 2 * PAD_OFFSET
-    x_vb = (math.ceil(x_rbr / pitch - 0.5) + 0.5) * pitch
-    y_rbr = bottom_rail - RAIL_WIDTH / 2 - RING_GAP - RES_MARGIN - rbr_width / 2
-    # Turned by 90 degrees, the body runs west of the origin
-    place(canvas, "rppd", rbr, x_rbr - PAD_OFFSET, y_rbr - rbr_width / 2, rotation=90)
-    via(canvas, x_br2, y_rbr, "Metal1", "Metal4")
-    via(canvas, x_rbr, y_rbr, "Metal1", "Metal4")
-    horizontal(canvas, "Metal4", x_rbr - VIA_PAD, x_vb, y_rbr, LINK_WIDTH)
-
-    via(canvas, x_b3, y_rb2, "Metal1", "Metal4")
-    horizontal(canvas, "Metal4", x_b3 - VIA_PAD, x_vb, y_rb2, LINK_WIDTH)
-
-    # --------------------------------------------------------------------------
-    # Buses and links
+    # Outer side: rails, RBR and the bleed
     # --------------------------------------------------------------------------
 
-    bottom = min(plate_bottom, y_rb2 - 1.0, y_rbl - 1.0)
+    row_a, row_b = rows["A"], rows["B"]
+    tap_east = (count - 1) * pitch + psd.right
+    for row in rows.values():
+        y_rail = row.y(u_rail)
+        tap_rail(canvas, west, tap_east, y_rail)
+        horizontal(canvas, "Metal2", tap_east, plate_west - 0.5, y_rail, RAIL_WIDTH)
+        stack(canvas, plate_west - 0.5 - PAD_SIDE / 2, y_rail, "Metal2", "Metal5")
+        horizontal(canvas, "Metal5", plate_west - 0.5 - PAD_SIDE, plate_west + PLATE_MARGIN,
+                   y_rail, TAB_WIDTH)
 
-    for origin in origins:
-        q_x = places[(origin, "Q")]
-        r_x = places[(origin, "R")]
-        horizontal(canvas, RF_METAL, x_b3, max(q_x), origin + y_b3, B3_WIDTH)
-        horizontal(canvas, "Metal2", min(r_x + [x_vb]), max(r_x + [x_vb]), origin + y_vb, VB_WIDTH)
-        horizontal(canvas, "Metal2", min(r_x + [x_br2]), max(r_x + [x_br2]), origin + y_br2,
-                   BR2_WIDTH)
-        via(canvas, x_vb, origin + y_vb, "Metal2", "Metal4")
-        via(canvas, x_br2, origin + y_br2, "Metal2", "Metal4")
+    rail_outer = row_b.y(u_rail) - RAIL_WIDTH / 2
+    rbr_width, _ = size(rbr)
+    rbl_width, rbl_length = size(rbl)
+    y_rbr = rail_outer - RING_GAP - RES_MARGIN - rbr_width / 2
+    y_rbl = rail_outer - RING_GAP - RES_MARGIN - rbl_width / 2
 
-    horizontal(canvas, RF_METAL, min(places[(row_b, "Q")]), x_rbl, y_mid, MID_WIDTH)
-    horizontal(canvas, RF_METAL, min(places[(row_a, "Q")]), x_link, row_a + y_mid, MID_WIDTH)
-    horizontal(canvas, RF_METAL, x_link, x_q4, row_a + y_mid, MID_JOIN_WIDTH)
-    via(canvas, x_q4, row_a + y_mid, "Metal2", RF_METAL)
+    _, _, rbr_vb_pad = lying_resistor(canvas, rbr, x_br2, y_rbr)
+    stack(canvas, x_br2, y_rbr, "Metal1", "Metal3")
+    stack(canvas, x_br2, y_gap, "Metal1", "Metal3")
+    vertical(canvas, "Metal3", x_br2, y_rbr, y_gap, LINK_WIDTH)
+    x_rbr_vb = rbr_vb_pad.center().x
+    stack(canvas, x_rbr_vb, y_rbr, "Metal1", "Metal3")
+    stack(canvas, x_rbr_vb, row_b.y(u_vb), "Metal2", "Metal3", columns=2)
+    vertical(canvas, "Metal3", x_rbr_vb, y_rbr, row_b.y(u_vb), LINK_WIDTH)
 
-    vertical(canvas, RF_METAL, x_link, y_mid, row_a + y_mid, MID_WIDTH)
-    vertical(canvas, RF_METAL, x_b3, y_b3 - B3_WIDTH / 2, row_a + y_b3 + B3_WIDTH / 2, B3_WIDTH)
-    vertical(canvas, "Metal4", x_br2, y_rbr, row_a + y_br2, LINK_WIDTH)
-    vertical(canvas, "Metal4", x_vb, bottom, row_a + y_vb, VB_LINK_WIDTH)
-    vertical(canvas, "Metal4", x_vcas, bottom, y_tap + VCAS_WIDTH / 2, VCAS_WIDTH)
+    rbl_west = x_link - PAD_OFFSET - rbl_length - PAD_OFFSET
+    _, vss_pad, _ = lying_resistor(canvas, rbl, rbl_west, y_rbl)
+    stack(canvas, x_link, y_rbl, "Metal1", RF_METAL)
+    vertical(canvas, "Metal1", vss_pad.center().x, y_rbl, row_b.y(u_rail), STUB_WIDTH)
 
     # --------------------------------------------------------------------------
-    # VSS
+    # Buses
     # --------------------------------------------------------------------------
-    # Taps along both rails; the upper one runs on to Q4 for the latch-up
-    # distance. The lower rail and the bleed reach CBY's bottom plate.
 
-    tap_rail(canvas, west, east, bottom_rail)
-    tap_rail(canvas, west, q4_ring.left - 1.0, top_rail)
-    horizontal(canvas, "Metal2", east, x_rbl + VIA_PAD, bottom_rail, RAIL_WIDTH)
-    via(canvas, x_rbl, bottom_rail, "Metal2", "Metal5")
-    horizontal(canvas, "Metal5", x_rbl - VIA_PAD, plate_west + PLATE_MARGIN, bottom_rail,
-               TAB_WIDTH)
+    q_x = [index * pitch for index in q_columns]
+    horizontal(canvas, RF_METAL, x_rb2, q_x[-1] + base_pad[0] / 2, y_gap, B3_WIDTH)
+    horizontal(canvas, "Metal1", r_columns[0] * pitch - STUB_WIDTH / 2,
+               r_columns[-1] * pitch + STUB_WIDTH / 2, y_gap, BR2_WIDTH)
 
-    x_vss = (x_vb + east) / 2
-    vss_port = vertical(canvas, "Metal2", x_vss, bottom, bottom_rail, VSS_PORT_WIDTH)
+    for row in rows.values():
+        first = min(row.columns("Q")) * pitch
+        row.band(canvas, RF_METAL, first - collector_pad[0] / 2, x_link + MID_JOIN_WIDTH / 2,
+                 u_mid[0], u_mid[1])
+        last = max(row.columns("R")) * pitch
+        row.band(canvas, "Metal2", x_vb - VB_LINK_WIDTH / 2, last + collector_pad[0] / 2,
+                 u_vb - VB_WIDTH / 2, u_vb + VB_WIDTH / 2)
+        stack(canvas, x_vb, row.y(u_vb), "Metal2", "Metal3", columns=2)
+
+    vertical(canvas, RF_METAL, x_link, y_rbl, row_a.y(u_mid[1]), MID_JOIN_WIDTH)
+    horizontal(canvas, RF_METAL, x_link, x_q4 + MID_JOIN_WIDTH / 2, y_gap, MID_JOIN_WIDTH)
+    vertical(canvas, RF_METAL, x_q4, y_gap, q4_emitter.center().y, MID_JOIN_WIDTH)
 
     # --------------------------------------------------------------------------
     # Ports and probed nets
     # --------------------------------------------------------------------------
 
-    pin(canvas, "Metal5", cc_west, y_cc - 1.0, cc_west + 1.0, y_cc + 1.0, "IN")
-    pin(canvas, "Metal5", plate_east - 1.0, out_wire.bottom, plate_east, out_wire.top, "OUT")
-    pin(canvas, "Metal4", x_vcas - VCAS_WIDTH / 2, bottom, x_vcas + VCAS_WIDTH / 2, bottom + 1.0,
-        "VCAS")
-    pin(canvas, "Metal4", x_vb - VB_LINK_WIDTH / 2, bottom, x_vb + VB_LINK_WIDTH / 2, bottom + 1.0,
-        "VB")
-    pin(canvas, "Metal2", vss_port.left, bottom, vss_port.right, bottom + 1.0, "VSS")
+    south = min(plate_bottom, y_rb2 - 1.0, y_rbr - rbr_width / 2 - RES_MARGIN - 0.5)
+    north = plate_top
 
-    canvas.label(RF_METAL, grid(x_link), grid(y_mid + row_a / 2), "MID")
-    canvas.label(RF_METAL, grid(x_b3), grid(y_b3 + row_a / 2), "B3")
-    canvas.label("Metal4", grid(x_br2), grid(y_br2 + row_a / 2), "BR2")
+    vertical(canvas, "Metal3", x_vb, south, row_a.y(u_vb), VB_LINK_WIDTH)
+    vertical(canvas, "Metal5", x_q4, y_out - VIA_PAD, north, OUT_WIDTH)
+    x_vcas = vcas_pad.center().x
+    stack(canvas, x_vcas, vcas_pad.bottom + 0.3, "Metal1", "Metal3")
+    vertical(canvas, "Metal3", x_vcas, south, vcas_pad.bottom + 0.3, VCAS_WIDTH)
+    x_vss = (rbr_vb_pad.right + vss_pad.left) / 2
+    vertical(canvas, "Metal2", x_vss, south, row_b.y(u_rail), VSS_PORT_WIDTH)
+
+    pin(canvas, "Metal5", cc_west, y_gap - 1.0, cc_west + PORT_DEPTH, y_gap + 1.0, "IN")
+    pin(canvas, "Metal5", x_q4 - OUT_WIDTH / 2, north - PORT_DEPTH, x_q4 + OUT_WIDTH / 2, north,
+        "OUT")
+    pin(canvas, "Metal3", x_vcas - VCAS_WIDTH / 2, south, x_vcas + VCAS_WIDTH / 2,
+        south + PORT_DEPTH, "VCAS")
+    pin(canvas, "Metal3", x_vb - VB_LINK_WIDTH / 2, south, x_vb + VB_LINK_WIDTH / 2,
+        south + PORT_DEPTH, "VB")
+    pin(canvas, "Metal2", x_vss - VSS_PORT_WIDTH / 2, south, x_vss + VSS_PORT_WIDTH / 2,
+        south + PORT_DEPTH, "VSS")
+
+    canvas.label(RF_METAL, grid(x_link), grid(y_gap), "MID")
+    canvas.label(RF_METAL, grid((q_x[0] + q_x[1]) / 2), grid(y_gap), "B3")
+    canvas.label("Metal3", grid(x_br2), grid((y_gap + y_rbr) / 2), "BR2")
