@@ -7,27 +7,45 @@ import pya
 import kit
 
 # ------------------------------------------------------------------------------
-# Dimensions (um) and currents (mA)
+# Metals, dimensions (um) and currents (mA)
 # ------------------------------------------------------------------------------
 
-# Neighbouring npn13G2 overlap by the width of their p+ ring
-RING            = 0.5
-GRID            = 0.005
+IN_METAL        = "Metal3"
+MID_METAL       = "Metal5"
+BR1_METAL       = "Metal3" if IN_METAL == "Metal4" else "Metal4"
 
+GRID            = 0.005
 EMITTER_CURRENT = 0.71
 WIDTH_PER_MA    = 1.0
 
 IN_WIDTH        = 0.3
-BR1_WIDTH       = 0.4
+IN_STUB         = 0.3
+MID_MINIMUM     = 0.8
+MID_LIFT        = 0.2     # MID via above the emitter finger's clearance
 STUB_WIDTH      = 0.7
+STRAP_MINIMUM   = 1.0
+LINK_MINIMUM    = 1.2
+BR1_WIDTH       = 0.4
+RAIL_MINIMUM    = 1.2
+TAP_LENGTH      = 1.0
+TAP_STEP        = 5.0
 TOP_WIDTH       = 1.64
-STRAP_WIDTH     = 5.0
-SOUTH_BUS       = 3.0
-GAP             = 0.6
 
-# x of the IN stack and of the peaking capacitor, west of the row
-IN_STACK_X      = 3.2
-PEAK_X          = 0.6
+VIA_PAD         = 0.31    # half height of a 2 x 2 via_stack pad
+VIA_HALF_WIDTH  = 0.35
+PAD_HALF        = 0.2     # a single via's pad, grown to the minimum area
+LANDING_HALF    = 0.555   # half width of a three-column via_stack pad
+M1_SPACE        = 0.18
+METAL_SPACE     = 0.24
+BUS_SPACE       = 0.5
+MID_CLEARANCE   = 1.5     # DC buses kept off the MID bus
+RING_GAP        = 0.4     # resistor EXTBlock or tap active to an npn ring
+RES_MARGIN      = 0.2     # rppd EXTBlock beyond the body's sides
+RES_END         = 0.61    # rppd EXTBlock beyond the body's ends
+PAD_OFFSET      = 0.28    # rppd pad centre beyond each end of the body
+PLATE_MARGIN    = 0.6     # cmim Metal5 beyond the MIM
+PLATE_GAP       = 3.0     # OUT strip to the bypass capacitor
+OUT_OFFSET      = 0.6
 
 
 # ------------------------------------------------------------------------------
@@ -38,32 +56,42 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def place(canvas, pcell, params, x, y, rotation=0):
-    return canvas.device(pcell, params, snap(x), snap(y), rotation)
+def place(canvas, pcell, params, x, y, rotation=0, mirror=False):
+    return canvas.device(pcell, params, snap(x), snap(y), rotation, mirror)
 
 
 def rect(canvas, layer, x1, y1, x2, y2):
     return canvas.rect(layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
 
-def via(canvas, x, y, bottom, top, columns, rows):
+def via(canvas, x, y, bottom, top, columns=2, rows=2):
     return canvas.via(snap(x), snap(y), bottom, top, columns, rows)
+
+
+def small_via(canvas, x, y, bottom, top, rows=1):
+    """One via (or a column of two) on each level, its inner pads grown to the
+    minimum metal area."""
+    stack = via(canvas, x, y, bottom, top, 1, rows)
+    half_width, half_height = (PAD_HALF, PAD_HALF) if rows == 1 else (0.11, 0.35)
+    for layer in kit.METALS[kit.METALS.index(bottom) + 1:kit.METALS.index(top)]:
+        rect(canvas, layer, x - half_width, y - half_height, x + half_width, y + half_height)
+    return stack
 
 
 def pin(canvas, layer, x1, y1, x2, y2, text):
     canvas.pin(layer, pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)), text)
 
 
+def label(canvas, layer, x, y, text):
+    canvas.label(layer, snap(x), snap(y), text)
+
+
 # ------------------------------------------------------------------------------
 # Geometry helpers
 # ------------------------------------------------------------------------------
 
-def box_of(boxes, key):
-    return max(boxes, key=key)
-
-
-def move(instance, x, y):
-    instance.dcplx_trans = pya.DCplxTrans(1.0, 0, False, pya.DVector(snap(x), snap(y)))
+def move(instance, x, y, rotation=0):
+    instance.dcplx_trans = pya.DCplxTrans(1.0, rotation, False, pya.DVector(snap(x), snap(y)))
 
 
 def current_width(milliamps, minimum):
@@ -84,21 +112,28 @@ def interleave(mains, references):
     return order
 
 
-def tapered_bus(canvas, layer, columns, y0, unit, minimum, upward=True):
-    """A bus along sorted x columns, each segment as wide as the current it carries.
+def active_ring(canvas, instance):
+    """Outer box and hole of an npn13G2's Activ ring, so that neighbours can
+    share one ring."""
+    region = pya.Region(instance.cell.begin_shapes_rec(canvas.layer("Activ")))
+    region.transform(instance.cplx_trans)
+    for polygon in region.merged().each():
+        if polygon.holes():
+            hole = pya.Polygon(list(polygon.each_point_hole(0))).bbox()
+            return polygon.bbox().to_dtype(canvas.layout.dbu), hole.to_dtype(canvas.layout.dbu)
+    raise RuntimeError("npn13G2 has no Activ ring")
 
-    The current is taken to leave at the centre, so a segment carries the
-    emitters on its shorter side.
-    """
-    widest = minimum
-    for index in range(len(columns) - 1):
-        left, right = columns[index], columns[index + 1]
-        outer = min(index + 1, len(columns) - 1 - index)
-        width = current_width(outer * unit, minimum)
-        widest = max(widest, width)
-        top = y0 + width if upward else y0 - width
-        rect(canvas, layer, left - STUB_WIDTH / 2, y0, right + STUB_WIDTH / 2, top)
-    return widest
+
+def tap_rail(canvas, x1, x2, y1, y2):
+    """A Metal2 rail on VSS over a ptap1 strip, with Metal1 to Metal2 vias."""
+    centre = (y1 + y2) / 2
+    place(canvas, "ptap1", {"w": kit.um(snap(x2 - x1)), "l": kit.um(TAP_LENGTH)}, x1,
+          centre - TAP_LENGTH / 2)
+    rect(canvas, "Metal2", x1, y1, x2, y2)
+    count = max(2, int((x2 - x1) / TAP_STEP))
+    for index in range(count):
+        x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
+        via(canvas, x, centre, "Metal1", "Metal2")
 
 
 # ------------------------------------------------------------------------------
@@ -123,249 +158,344 @@ def draw(canvas, netlist):
         return {"w": kit.um(kit.microns(kit.parameter(fields, "w"))),
                 "l": kit.um(kit.microns(kit.parameter(fields, "l")))}
 
-    # --------------------------------------------------------------------------
-    # Mirror row
-    # --------------------------------------------------------------------------
+    def size(params):
+        return kit.microns(params["w"]), kit.microns(params["l"])
 
-    order = ["D"] + interleave(len(mains), len(references)) + ["D"]
-    row_y = SOUTH_BUS + 5.6
-    row_x = 5.4
+    # --------------------------------------------------------------------------
+    # Row order
+    # --------------------------------------------------------------------------
+    # Two rows in mirror image about the IN bus, the north row one unit longer
+    # and both centred on the same x, so that Q1 and Qr1 share one centroid.
+
+    north_mains = (len(mains) + 1) // 2
+    north_references = len(references) // 2
+    rows = [interleave(north_mains, north_references),
+            interleave(len(mains) - north_mains, len(references) - north_references)]
+    rows = [["D"] + row + ["D"] for row in rows]
     row_nx = int(kit.parameter(mains[0], "Nx"))
-    first = place(canvas, "npn13G2", {"Nx": row_nx}, row_x, row_y)
-    pitch = max(box.width() for box in canvas.shapes(first, "Activ")) - RING
-    columns = [row_x + index * pitch for index in range(len(order))]
-    for x in columns[1:]:
-        place(canvas, "npn13G2", {"Nx": row_nx}, x, row_y)
 
-    collector = box_of(canvas.shapes(first, "Metal1"), lambda box: box.top)
-    base = box_of(canvas.shapes(first, "Metal1"), lambda box: -box.bottom)
+    # --------------------------------------------------------------------------
+    # Unit geometry
+    # --------------------------------------------------------------------------
+    # Drawn at the origin first to read the ring and the terminals, then
+    # moved to its place as the first dummy of the north row.
+
+    first = place(canvas, "npn13G2", {"Nx": row_nx}, 0, 0)
+    outer, hole = active_ring(canvas, first)
+    ring = canvas.shapes(first, "pSD")[0]
+    metal1 = canvas.shapes(first, "Metal1")
+    collector = max(metal1, key=lambda box: box.top)
+    base = min(metal1, key=lambda box: box.bottom)
+    finger = [box for box in metal1 if box is not collector and box is not base][0]
     emitter = canvas.shapes(first, "Metal2")[0]
-    ring = canvas.bbox(first)
 
-    main_columns = [x for x, kind in zip(columns, order) if kind == "Q"]
-    reference_columns = [x for x, kind in zip(columns, order) if kind == "R"]
-    dummy_columns = [x for x, kind in zip(columns, order) if kind == "D"]
+    pitch = outer.right - hole.left
+    offset = -(outer.bottom + hole.bottom) / 2
+    count = max(len(row) for row in rows)
+    columns = [[(index + (count - len(row)) / 2) * pitch for index in range(len(row))]
+               for row in rows]
 
-    # Bus heights
-    mid_via_y = collector.top + 0.5
-    mid_y0 = mid_via_y - 0.31
-    in_via_y = base.bottom - 1.1
-    in_y0 = in_via_y - IN_WIDTH / 2
-    br1_top = ring.bottom - 1.2
-    half = STUB_WIDTH / 2
+    # Levels in the north row's own frame; the south row is its mirror image
+    mid_via = finger.top + M1_SPACE + VIA_PAD + MID_LIFT
+    mid_low = mid_via - VIA_PAD
+    br1_via = finger.bottom - METAL_SPACE - VIA_PAD
 
-    # --------------------------------------------------------------------------
-    # Emitters and dummies on VSS
-    # --------------------------------------------------------------------------
+    sides = [1, -1]
+    placed = {}
+    for side, row, xs in zip(sides, rows, columns):
+        for index, (kind, x) in enumerate(zip(row, xs)):
+            if side == 1 and index == 0:
+                move(first, x, offset)
+            else:
+                place(canvas, "npn13G2", {"Nx": row_nx}, x, side * offset, mirror=side < 0)
+            placed.setdefault((side, kind), []).append(x)
 
-    for x, kind in zip(columns, order):
-        via(canvas, x, emitter.center().y, "Metal2", "Metal5", 2, 3)
-        if kind == "D":
-            rect(canvas, "Metal1", x - 0.975, base.bottom, x + 0.975, collector.top)
+    def level(side, y):
+        return side * (offset + y)
 
-    # The band is fed from both ends, so its strap widens toward the dummies
-    rect(canvas, "Metal2", columns[0] - 0.925, emitter.bottom, columns[-1] + 0.925, emitter.top)
-    emitters = len(order) - 2
-    band_y = emitter.center().y
-    for index in range(len(columns) - 1):
-        inner = emitters / 2 - min(index, emitters - index)
-        width = max(1.11, (current_width(inner * EMITTER_CURRENT, 0) - emitter.height()) / 2)
-        for layer in ("Metal4", "Metal5"):
-            rect(canvas, layer, columns[index] - half, band_y - width / 2,
-                 columns[index + 1] + half, band_y + width / 2)
-    band_current = emitters / 2 * EMITTER_CURRENT
-    band_width = max(1.11, (current_width(band_current, 0) - emitter.height()) / 2)
-    band_low, band_high = band_y - band_width / 2, band_y + band_width / 2
+    def band(layer, side, x1, x2, y1, y2):
+        return rect(canvas, layer, x1, level(side, y1), x2, level(side, y2))
+
+    north_ring = offset + ring.top
+    west_ring = min(xs[0] for xs in columns) + ring.left
+    east_ring = max(xs[-1] for xs in columns) + ring.right
 
     # --------------------------------------------------------------------------
-    # MID, Q1 collectors
+    # MID buses
+    # --------------------------------------------------------------------------
+    # Each row's Q1 collectors go up to one bus on the far side of the row,
+    # which widens toward Q2 with the current it carries.
+
+    mid_widths = {}
+    for side in sides:
+        xs = placed[(side, "Q")]
+        for x in xs:
+            band("Metal1", side, x - VIA_HALF_WIDTH, x + VIA_HALF_WIDTH, collector.bottom,
+                 mid_via + VIA_PAD)
+            small_via(canvas, x, level(side, mid_via), "Metal1", MID_METAL, 2)
+        widths = [current_width((index + 1) * EMITTER_CURRENT, MID_MINIMUM)
+                  for index in range(len(xs))]
+        for index, x in enumerate(xs[:-1]):
+            band(MID_METAL, side, x - VIA_HALF_WIDTH, xs[index + 1] + VIA_HALF_WIDTH,
+                 mid_low, mid_low + widths[index])
+        mid_widths[side] = widths[-1]
+    mid_high = mid_low + max(mid_widths.values())
+
+    # --------------------------------------------------------------------------
+    # VB and BR1 buses beyond MID
+    # --------------------------------------------------------------------------
+    # The reference collectors come up on Metal1 under MID, the bases cross
+    # their own unit on BR1_METAL from the IN side. Both buses run west.
+
+    reference_current = len(references) / 2 * EMITTER_CURRENT
+    vb_width = current_width(reference_current, 0.8)
+    vb_low = mid_high + MID_CLEARANCE
+    vb_high = vb_low + vb_width
+    br1_low = vb_low
+    br1_high = br1_low + BR1_WIDTH
+
+    for side in sides:
+        for x in placed[(side, "R")]:
+            band("Metal1", side, x - STUB_WIDTH / 2, x + STUB_WIDTH / 2, collector.bottom, vb_high)
+            band("Metal1", side, x - VIA_HALF_WIDTH, x + VIA_HALF_WIDTH,
+                 br1_via - VIA_PAD, base.top)
+            via(canvas, x, level(side, br1_via), "Metal1", BR1_METAL)
+            band(BR1_METAL, side, x - BR1_WIDTH / 2, x + BR1_WIDTH / 2, br1_via, br1_high)
+
+    # --------------------------------------------------------------------------
+    # Emitter bands, dummies and VSS straps
+    # --------------------------------------------------------------------------
+    # The Metal2 band over each row's emitters is fed at its west end, at the
+    # east dummy and between the units nearest the row centre, so that no
+    # stretch of it carries more than its width allows.
+
+    row_current = max(len(row) - 2 for row in rows) * EMITTER_CURRENT
+    strap_width = current_width(row_current / 2, STRAP_MINIMUM)
+    rail_width = current_width(row_current / 2, RAIL_MINIMUM)
+    rail_low = max(vb_high, br1_high, ring.top + RING_GAP + TAP_LENGTH / 2 - rail_width / 2) \
+        + BUS_SPACE
+    rail_high = rail_low + rail_width
+
+    link_layers = [layer for layer in ("Metal2", "Metal3") if layer not in (IN_METAL, BR1_METAL)]
+    link_width = current_width(EMITTER_CURRENT * 1.5, LINK_MINIMUM)
+    vss_east = west_ring - METAL_SPACE
+    vss_west = vss_east - link_width
+
+    for side, row, xs in zip(sides, rows, columns):
+        band("Metal2", side, vss_west, xs[-1], emitter.bottom, emitter.top)
+        for x in (xs[0], xs[-1]):
+            band("Metal1", side, x - base.width() / 2, x + base.width() / 2, base.bottom,
+                 collector.top)
+
+        centre = (xs[0] + xs[-1]) / 2
+        nearest = min(abs(x - centre) for x in xs)
+        if abs(nearest - pitch / 2) < GRID:
+            straps = [centre]
+        else:
+            straps = [centre - pitch / 2, centre + pitch / 2]
+        for x in straps:
+            band("Metal2", side, x - strap_width / 2, x + strap_width / 2, emitter.bottom,
+                 rail_high)
+        band("Metal2", side, xs[-1] - strap_width / 2, xs[-1] + strap_width / 2,
+             emitter.bottom, rail_high)
+
+    # --------------------------------------------------------------------------
+    # Rails, substrate ties and the west links
     # --------------------------------------------------------------------------
 
-    for x in main_columns:
-        rect(canvas, "Metal1", x - half, collector.bottom, x + half, mid_via_y + 0.31)
-        via(canvas, x, mid_via_y, "Metal1", "Metal3", 2, 2)
-    mid_width = tapered_bus(canvas, "Metal3", main_columns, mid_y0, EMITTER_CURRENT, 0.62)
-    mid_top = mid_y0 + mid_width
+    vb_link_east = vss_west - BUS_SPACE
+    vb_link_west = vb_link_east - vb_width
+    br1_link_east = vb_link_west - BUS_SPACE
+    br1_link_west = br1_link_east - BR1_WIDTH
+
+    for side, xs in zip(sides, columns):
+        tap_rail(canvas, vss_west, xs[-1] + strap_width / 2, level(side, rail_low),
+                 level(side, rail_high))
+        middle = (xs[0] + xs[-1]) / 2
+        pin(canvas, "Metal2", middle - rail_width / 2, level(side, rail_high - 1.0),
+            middle + rail_width / 2, level(side, rail_high), "VSS")
+        band("Metal1", side, vb_link_west, placed[(side, "R")][-1] + STUB_WIDTH / 2,
+             vb_low, vb_high)
+        band(BR1_METAL, side, br1_link_west, placed[(side, "R")][-1] + BR1_WIDTH / 2,
+             br1_low, br1_high)
+    for layer in link_layers:
+        rect(canvas, layer, vss_west, level(-1, rail_high), vss_east, level(1, rail_high))
+    if len(link_layers) > 1:
+        for y in (level(1, emitter.center().y), level(-1, emitter.center().y), 0.0):
+            via(canvas, (vss_west + vss_east) / 2, y, "Metal2", "Metal3", 2, 2)
+    rect(canvas, "Metal1", vb_link_west, level(-1, vb_high), vb_link_east, level(1, vb_high))
+    rect(canvas, BR1_METAL, br1_link_west, level(-1, br1_high), br1_link_east,
+         level(1, br1_high))
 
     # --------------------------------------------------------------------------
-    # IN, Q1 bases
+    # XRBR west of the links, VB port at the west edge
     # --------------------------------------------------------------------------
 
-    for x in main_columns:
-        rect(canvas, "Metal1", x - half, in_via_y - 0.31, x + half, base.top)
-        via(canvas, x, in_via_y, "Metal1", "Metal3", 2, 2)
-    rect(canvas, "Metal3", IN_STACK_X - half, in_y0, main_columns[-1] + half, in_y0 + IN_WIDTH)
-
-    # --------------------------------------------------------------------------
-    # VB and BR1, reference collectors and bases
-    # --------------------------------------------------------------------------
-
-    vb_y0 = mid_top + 1.6
-    for x in reference_columns:
-        rect(canvas, "Metal1", x - half, collector.bottom, x + half, vb_y0 + 0.1)
-        rect(canvas, "Metal1", x - half, br1_top, x + half, base.top)
-
-    # VB is fed from the east, so each segment carries the references west of it
-    vb_columns = reference_columns + [columns[-1] + ring.width() / 2 + 2.5]
-    vb_width = 0.5
-    for index in range(len(vb_columns) - 1):
-        width = current_width((index + 1) * EMITTER_CURRENT, 0.5)
-        vb_width = max(vb_width, width)
-        rect(canvas, "Metal1", vb_columns[index] - half, vb_y0,
-             vb_columns[index + 1] + half, vb_y0 + width)
-
-    # XRBR beyond the east dummy, BR1 end at the bottom
-    rbr_x = vb_columns[-1] - 1.0
     rbr_params = rppd(degeneration)
-    rbr_width = kit.microns(rbr_params["w"])
-    rbr_y = br1_top - BR1_WIDTH / 2 + 0.28
+    rbr_width, rbr_length = size(rbr_params)
+    rbr_x = br1_link_west - BUS_SPACE - RES_MARGIN - rbr_width
+    rbr_y = level(1, vb_high) - PAD_OFFSET - rbr_length - 2 * PAD_OFFSET
     rbr = place(canvas, "rppd", rbr_params, rbr_x, rbr_y)
     rbr_pads = sorted(canvas.shapes(rbr, "Metal1"), key=lambda box: box.bottom)
-    rect(canvas, "Metal1", reference_columns[0] - half, br1_top - BR1_WIDTH,
-         rbr_x + rbr_width, br1_top)
-    rect(canvas, "Metal1", vb_columns[-1] - half, rbr_pads[-1].bottom,
-         vb_columns[-1] + half, vb_y0 + 0.1)
-    canvas.label("Metal1", reference_columns[0], br1_top - BR1_WIDTH / 2, "BR1")
+    br1_pad, vb_pad = rbr_pads[0], rbr_pads[-1]
+    small_via(canvas, br1_pad.center().x, br1_pad.center().y, "Metal1", BR1_METAL)
+    rect(canvas, BR1_METAL, br1_pad.center().x - PAD_HALF, br1_pad.center().y - PAD_HALF,
+         br1_link_east, br1_pad.center().y + PAD_HALF)
+    label(canvas, BR1_METAL, (br1_link_west + br1_link_east) / 2, 0.0, "BR1")
 
     # --------------------------------------------------------------------------
-    # South VSS bus, substrate ties and dummy straps
+    # IN bus between the rows
     # --------------------------------------------------------------------------
+    # Each Q1 base drops straight onto the bus. The bus runs west over the
+    # links to Cpk, whose top plate is the port at the west edge.
 
-    for x in dummy_columns:
-        rect(canvas, "Metal2", x - STRAP_WIDTH / 2, 0.5, x + STRAP_WIDTH / 2, emitter.top)
+    in_east = max(placed[(1, "Q")] + placed[(-1, "Q")])
+    for side in sides:
+        for x in placed[(side, "Q")]:
+            band("Metal1", side, x - IN_STUB / 2, x + IN_STUB / 2, -offset - PAD_HALF, base.top)
+            small_via(canvas, x, 0.0, "Metal1", IN_METAL)
 
-    # --------------------------------------------------------------------------
-    # Bypass capacitor east of the row
-    # --------------------------------------------------------------------------
+    in_via_x = br1_link_west - BUS_SPACE - TOP_WIDTH / 2
+    rect(canvas, IN_METAL, in_via_x - VIA_PAD, -IN_WIDTH / 2, in_east + PAD_HALF, IN_WIDTH / 2)
+    via(canvas, in_via_x, 0.0, IN_METAL, "TopMetal1")
 
-    cap_params = cmim(bypass)
-    cap_x = rbr_x + rbr_width + 1.6 + 0.6
-    cap_y = SOUTH_BUS + 0.6
-    cap = place(canvas, "cmim", cap_params, cap_x, cap_y)
-    cap_plate = canvas.shapes(cap, "Metal5")[0]
-    cap_top = canvas.shapes(cap, "TopMetal1")[0]
-    rect(canvas, "Metal5", 0.0, band_low, columns[0], band_high)
-    rect(canvas, "Metal5", columns[-1], band_low, cap_plate.left + 1.0, band_high)
-
-    east = cap_plate.right
-    rect(canvas, "Metal2", 0.0, 0.0, east, SOUTH_BUS)
-    pin(canvas, "Metal2", 0.0, 0.0, east, SOUTH_BUS, "VSS")
-    ties = int((east - 2.0) // 10.0) + 1
-    for index in range(ties):
-        x = 1.0 + index * (east - 2.0) / max(1, ties - 1)
-        place(canvas, "ptap1", {}, x - 0.39, SOUTH_BUS / 2 - 0.39)
-        via(canvas, x, SOUTH_BUS / 2, "Metal1", "Metal2", 2, 2)
-
-    # VB out to the east edge under the capacitor
-    via(canvas, vb_columns[-1], vb_y0 + 0.31, "Metal1", "Metal2", 2, 2)
-    rect(canvas, "Metal2", vb_columns[-1] - half, vb_y0, east, vb_y0 + vb_width)
-    pin(canvas, "Metal2", east - 1.0, vb_y0, east, vb_y0 + vb_width, "VB")
-
-    # --------------------------------------------------------------------------
-    # Shunt peaking at the west end of IN
-    # --------------------------------------------------------------------------
-
-    in_line_y = in_y0 + IN_WIDTH / 2
     peak_params = cmim(peaking)
-    peak_size = kit.microns(peak_params["w"])
-    peak = place(canvas, "cmim", peak_params, PEAK_X, in_line_y - peak_size / 2)
-    via(canvas, IN_STACK_X, in_line_y, "Metal3", "TopMetal1", 2, 2)
-    rect(canvas, "TopMetal1", 0.0, in_line_y - TOP_WIDTH / 2, IN_STACK_X + TOP_WIDTH / 2,
-         in_line_y + TOP_WIDTH / 2)
-    pin(canvas, "TopMetal1", 0.0, in_line_y - TOP_WIDTH / 2, TOP_WIDTH,
-        in_line_y + TOP_WIDTH / 2, "IN")
+    peak_size, _ = size(peak_params)
+    peak_x = in_via_x - VIA_HALF_WIDTH - METAL_SPACE - PLATE_MARGIN - peak_size
+    peak = place(canvas, "cmim", peak_params, peak_x, -peak_size / 2)
     peak_plate = canvas.shapes(peak, "Metal5")[0]
-    if peak_plate.top < band_low:
-        rect(canvas, "Metal5", peak_plate.left, peak_plate.top - 0.5,
-             peak_plate.right, band_low + 0.5)
+    west = min(peak_plate.left, rbr_x - RES_MARGIN)
+    rect(canvas, "TopMetal1", west, -TOP_WIDTH / 2, in_via_x + TOP_WIDTH / 2, TOP_WIDTH / 2)
+    pin(canvas, "TopMetal1", west, -TOP_WIDTH / 2, west + TOP_WIDTH, TOP_WIDTH / 2, "IN")
+
+    # Cpk's bottom plate down to a Metal2 tie into the VSS link
+    tie_y = -TOP_WIDTH / 2 - 1.5
+    rect(canvas, "Metal5", peak_plate.left, tie_y - VIA_PAD, peak_plate.right, peak_plate.bottom)
+    via(canvas, peak_plate.center().x, tie_y, "Metal2", "Metal5")
+    rect(canvas, "Metal2", peak_plate.center().x - VIA_HALF_WIDTH, tie_y - VIA_PAD, vss_west,
+         tie_y + VIA_PAD)
+
+    # VB from XRBR's upper pad to the west edge and to the link
+    rect(canvas, "Metal1", west, vb_pad.bottom, vb_link_east, vb_pad.top)
+    rect(canvas, "Metal1", vb_pad.left, vb_pad.bottom, vb_pad.right, level(1, vb_high))
+    pin(canvas, "Metal1", west, vb_pad.bottom, west + 1.0, vb_pad.top, "VB")
 
     # --------------------------------------------------------------------------
-    # Q2 above the row, centred on it
+    # Q2, turned so that its emitter runs across both MID buses
     # --------------------------------------------------------------------------
+    # Its base faces the rows, so MID crosses VCAS and never OUT.
+
+    rbl_params = rppd(bleed)
+    rbl_width, rbl_length = size(rbl_params)
+    rbl_x = east_ring + RING_GAP + RES_MARGIN
 
     cascode_nx = int(kit.parameter(cascode, "Nx"))
-    q2 = place(canvas, "npn13G2", {"Nx": cascode_nx}, 0.0, 0.0)
+    q2 = place(canvas, "npn13G2", {"Nx": cascode_nx}, 0, 0, rotation=270)
+    q2_box = canvas.bbox(q2)
     q2_emitter = canvas.shapes(q2, "Metal2")[0]
-    q2_bbox = canvas.bbox(q2)
-
-    rby_params = rppd(damping)
-    rby_width = kit.microns(rby_params["w"])
-    resistor_y = vb_y0 + vb_width + 1.6
-    q2_y = resistor_y + 0.93 + GAP - q2_bbox.bottom + 0.5
-    q2_x = (main_columns[0] + main_columns[-1]) / 2 - q2_emitter.center().x
-    move(q2, q2_x, q2_y)
-
+    q2_x = rbl_x + rbl_width + RES_MARGIN + RING_GAP - q2_box.left
+    q2_y = -q2_emitter.center().y
+    move(q2, q2_x, q2_y, 270)
+    q2_box = canvas.bbox(q2)
     q2_emitter = canvas.shapes(q2, "Metal2")[0]
     q2_metal = canvas.shapes(q2, "Metal1")
-    q2_collector = box_of(q2_metal, lambda box: box.top)
-    q2_base = box_of(q2_metal, lambda box: -box.bottom)
-    fingers = [box for box in q2_metal
-               if box.bottom > q2_base.top and box.top < q2_collector.bottom]
-    q2_bbox = canvas.bbox(q2)
+    q2_collector = max(q2_metal, key=lambda box: box.right)
+    q2_base = min(q2_metal, key=lambda box: box.left)
+    q2_fingers = sorted([box for box in q2_metal if q2_emitter.contains(box.center())],
+                        key=lambda box: box.center().y)
+    emitter_x = q2_emitter.center().x
 
-    # MID straps into Q2's emitter at both ends
-    strap_width = current_width(len(mains) * EMITTER_CURRENT / 2, 0.7)
-    straps = [q2_emitter.left + strap_width / 2, q2_emitter.right - strap_width / 2]
-    via_columns = max(2, int((strap_width - 0.1 + 0.22) / 0.41))
-    for x in straps:
-        rect(canvas, "Metal3", x - strap_width / 2, mid_y0, x + strap_width / 2, q2_emitter.top)
-        via(canvas, x, q2_emitter.center().y, "Metal2", "Metal3", via_columns, 3)
-    canvas.label("Metal3", straps[0], mid_y0 + 0.3, "MID")
-
-    # XRBY under Q2's base, VCAS pad on top
-    rby_x = q2_emitter.center().x - rby_width / 2
-    rby = place(canvas, "rppd", rby_params, rby_x, resistor_y)
-    rby_pads = sorted(canvas.shapes(rby, "Metal1"), key=lambda box: box.bottom)
-    for x in (rby_x + 0.4, rby_x + rby_width - 0.4):
-        rect(canvas, "Metal1", x - half, rby_pads[-1].bottom, x + half, q2_base.top)
-
-    # BYP up to the capacitor's top plate
-    byp_x = rby_x + rby_width / 2
-    byp_y = rby_pads[0].bottom - 0.26
-    via(canvas, byp_x, byp_y, "Metal1", "TopMetal1", 2, 2)
-    rect(canvas, "TopMetal1", byp_x - TOP_WIDTH / 2, byp_y - TOP_WIDTH / 2,
-         cap_top.left + 2.0, byp_y + TOP_WIDTH / 2)
-
-    # VCAS out to the east edge. The via sits beyond Q2's emitter, whose
-    # Metal2 would otherwise short VCAS to MID.
-    vcas_y = q2_base.center().y
-    vcas_x = q2_emitter.right + 0.3 + 0.35
-    rect(canvas, "Metal1", q2_base.right - 0.1, q2_base.bottom, vcas_x + 0.35, q2_base.top)
-    via(canvas, vcas_x, vcas_y, "Metal1", "Metal2", 2, 2)
-    rect(canvas, "Metal2", vcas_x - 0.35, vcas_y - 0.5, east, vcas_y + 0.5)
-    pin(canvas, "Metal2", east - 1.0, vcas_y - 0.5, east, vcas_y + 0.5, "VCAS")
+    for side in sides:
+        width = mid_widths[side]
+        xs = placed[(side, "Q")]
+        band(MID_METAL, side, xs[-1] - VIA_HALF_WIDTH, emitter_x + LANDING_HALF, mid_low,
+             mid_low + width)
+        via(canvas, emitter_x, level(side, mid_low + VIA_PAD), "Metal2", MID_METAL, 3, 2)
+    label(canvas, MID_METAL, emitter_x, level(1, mid_low + mid_widths[1] / 2), "MID")
 
     # --------------------------------------------------------------------------
-    # Bleed resistor, MID to VSS, west of Q2
+    # Bleed resistor between the rows and Q2, MID at its north end
     # --------------------------------------------------------------------------
 
-    bleed_params = rppd(bleed)
-    bleed_x = straps[0] - strap_width / 2 - 1.2
-    rbl = place(canvas, "rppd", bleed_params, bleed_x, resistor_y, rotation=90)
-    rbl_pads = sorted(canvas.shapes(rbl, "Metal1"), key=lambda box: box.left)
-    mid_pad, vss_pad = rbl_pads[-1], rbl_pads[0]
-    via(canvas, mid_pad.center().x, mid_pad.center().y, "Metal1", "Metal3", 1, 2)
-    rect(canvas, "Metal2", mid_pad.left, mid_pad.center().y - 0.25,
-         mid_pad.right, mid_pad.center().y + 0.25)
-    rect(canvas, "Metal3", mid_pad.left, mid_pad.bottom, straps[0], mid_pad.top)
-    strap = dummy_columns[0]
-    rect(canvas, "Metal1", vss_pad.left, vss_pad.bottom, strap + 0.35, vss_pad.top)
-    via(canvas, strap, vss_pad.center().y, "Metal1", "Metal2", 2, 2)
-    rect(canvas, "Metal2", strap - STRAP_WIDTH / 2, emitter.top, strap + STRAP_WIDTH / 2,
-         vss_pad.center().y + 0.31)
+    rbl_top = level(1, mid_low + mid_widths[1] / 2) - PAD_OFFSET
+    rbl = place(canvas, "rppd", rbl_params, rbl_x, rbl_top - rbl_length)
+    rbl_pads = sorted(canvas.shapes(rbl, "Metal1"), key=lambda box: box.bottom)
+    vss_pad, mid_pad = rbl_pads[0], rbl_pads[-1]
+    small_via(canvas, mid_pad.center().x, mid_pad.center().y, "Metal1", MID_METAL)
+    rect(canvas, MID_METAL, mid_pad.left, level(1, mid_low), emitter_x,
+         level(1, mid_low + mid_widths[1]))
 
     # --------------------------------------------------------------------------
     # OUT, Q2 collector up to TopMetal1 at the north edge
     # --------------------------------------------------------------------------
 
-    out_y = q2_collector.top + 0.2
-    # One stack for each pair of fingers keeps the collector strip within its
-    # current and adds few pads to OUT
-    pairs = [fingers[index:index + 2] for index in range(0, len(fingers), 2)]
-    stacks = [via(canvas, sum(box.center().x for box in pair) / len(pair), out_y,
-                  "Metal1", "TopMetal1", 2, 2) for pair in pairs]
-    pad = canvas.shapes(stacks[0], "TopMetal1")[0]
-    north = max(q2_bbox.top, cap_plate.top, pad.top + 0.5)
-    west_stack, east_stack = canvas.bbox(stacks[0]).center().x, canvas.bbox(stacks[-1]).center().x
-    rect(canvas, "TopMetal1", west_stack - 0.82, pad.bottom, east_stack + 0.82, north)
-    pin(canvas, "TopMetal1", west_stack - 0.82, north - TOP_WIDTH, east_stack + 0.82, north, "OUT")
+    # Stacks on the end and middle finger pairs only, set east of the
+    # collector strip, so that OUT keeps its pads off Q2's emitter and the
+    # MID landings
+    out_x = q2_collector.right + OUT_OFFSET
+    count = len(q2_fingers)
+    firsts = sorted({0, count // 2 - 1, count - 2})
+    stacks = []
+    for first in firsts:
+        y = (q2_fingers[first].center().y + q2_fingers[first + 1].center().y) / 2
+        rect(canvas, "Metal1", q2_collector.left, y - VIA_PAD, out_x, y + VIA_PAD)
+        stacks.append(via(canvas, out_x, y, "Metal1", "TopMetal1"))
+    north = max(q2_box.top, level(1, rail_high))
+    south_stack = min(canvas.bbox(stack).bottom for stack in stacks)
+    rect(canvas, "TopMetal1", out_x - TOP_WIDTH / 2, south_stack, out_x + TOP_WIDTH / 2, north)
+    pin(canvas, "TopMetal1", out_x - TOP_WIDTH / 2, north - TOP_WIDTH, out_x + TOP_WIDTH / 2,
+        north, "OUT")
+
+    # --------------------------------------------------------------------------
+    # VCAS north from Q2's base, XRBY south of Q2
+    # --------------------------------------------------------------------------
+
+    base_x = q2_base.center().x
+    rect(canvas, "Metal1", q2_base.left - 0.3, q2_base.top - 0.5, q2_base.right, north)
+    pin(canvas, "Metal1", q2_base.left - 0.3, north - 1.0, q2_base.right, north, "VCAS")
+
+    rby_params = rppd(damping)
+    rby_width, rby_length = size(rby_params)
+    rby_x = q2_base.left - 0.3
+    rby_y = q2_box.bottom - RING_GAP - RES_END - rby_length
+    rby = place(canvas, "rppd", rby_params, rby_x, rby_y)
+    rby_pads = sorted(canvas.shapes(rby, "Metal1"), key=lambda box: box.bottom)
+    byp_pad, vcas_pad = rby_pads[0], rby_pads[-1]
+    rect(canvas, "Metal1", q2_base.left - 0.3, vcas_pad.bottom, q2_base.right, q2_base.bottom + 0.5)
+
+    # --------------------------------------------------------------------------
+    # Bypass capacitor east of OUT
+    # --------------------------------------------------------------------------
+
+    cap_params = cmim(bypass)
+    cap_size, _ = size(cap_params)
+    cap_west = max(out_x + TOP_WIDTH / 2 + PLATE_GAP, rby_x + rby_width + RES_MARGIN + 1.5)
+    south = byp_pad.bottom - 0.26 - VIA_PAD - METAL_SPACE - STRAP_MINIMUM - PLATE_MARGIN
+    cap = place(canvas, "cmim", cap_params, cap_west + PLATE_MARGIN, south + PLATE_MARGIN)
+    cap_plate = canvas.shapes(cap, "Metal5")[0]
+    cap_top = canvas.shapes(cap, "TopMetal1")[0]
+
+    byp_columns = max(2, int(byp_pad.width() / 2.5))
+    byp_xs = [byp_pad.left + 1.0 + index * (byp_pad.width() - 2.0) / (byp_columns - 1)
+              for index in range(byp_columns)]
+    byp_y = byp_pad.bottom - 0.26
+    for x in byp_xs:
+        via(canvas, x, byp_y, "Metal1", "TopMetal1")
+    rect(canvas, "TopMetal1", byp_xs[0] - 0.82, byp_y - 0.82, cap_top.left + 2.0, byp_y + 0.82)
+
+    # --------------------------------------------------------------------------
+    # South VSS: bleed, bypass plate and the port
+    # --------------------------------------------------------------------------
+
+    # The south rail runs on to the bleed's lower pad; a Metal2 strip along the
+    # south edge, clear of XRBY's stacks, takes VSS on to the bypass plate
+    rail_y = level(-1, (rail_low + rail_high) / 2)
+    vss_x = vss_pad.center().x
+    rect(canvas, "Metal2", placed[(-1, "D")][-1], level(-1, rail_low), vss_x + PAD_HALF,
+         level(-1, rail_high))
+    small_via(canvas, vss_x, vss_pad.center().y, "Metal1", "Metal2")
+    strip_top = min(byp_y - VIA_PAD, vss_pad.center().y - PAD_HALF) - METAL_SPACE
+    rect(canvas, "Metal2", vss_x - PAD_HALF, strip_top - STRAP_MINIMUM, vss_x + PAD_HALF, rail_y)
+    rect(canvas, "Metal2", vss_x - PAD_HALF, strip_top - STRAP_MINIMUM, cap_plate.left + 1.5,
+         strip_top)
+    via(canvas, cap_plate.left + 0.9, strip_top - STRAP_MINIMUM / 2, "Metal2", "Metal5")
