@@ -10,9 +10,11 @@ import kit
 # Metals, dimensions (um) and currents (mA)
 # ------------------------------------------------------------------------------
 
-IN_METAL        = "Metal3"
+# IN stays on Metal2: a higher bus would put a via pad on every level at each
+# base, and those pads add more than the height saves
+IN_METAL        = "Metal2"
 MID_METAL       = "Metal5"
-BR1_METAL       = "Metal3" if IN_METAL == "Metal4" else "Metal4"
+BR1_METAL       = "Metal4"
 
 GRID            = 0.005
 EMITTER_CURRENT = 0.71
@@ -21,10 +23,9 @@ WIDTH_PER_MA    = 1.0
 IN_WIDTH        = 0.3
 IN_STUB         = 0.3
 MID_MINIMUM     = 0.8
-MID_LIFT        = 0.2     # MID via above the emitter finger's clearance
 STUB_WIDTH      = 0.7
 STRAP_MINIMUM   = 1.0
-LINK_MINIMUM    = 1.2
+LINK_WIDTH      = 1.2
 BR1_WIDTH       = 0.4
 RAIL_MINIMUM    = 1.2
 TAP_LENGTH      = 1.0
@@ -34,11 +35,11 @@ TOP_WIDTH       = 1.64
 VIA_PAD         = 0.31    # half height of a 2 x 2 via_stack pad
 VIA_HALF_WIDTH  = 0.35
 PAD_HALF        = 0.2     # a single via's pad, grown to the minimum area
+COLUMN_HALF     = 0.35    # half height of a column of two vias
 LANDING_HALF    = 0.555   # half width of a three-column via_stack pad
-M1_SPACE        = 0.18
 METAL_SPACE     = 0.24
 BUS_SPACE       = 0.5
-MID_CLEARANCE   = 1.5     # DC buses kept off the MID bus
+MID_CLEARANCE   = 1.0     # DC buses kept off the MID bus
 RING_GAP        = 0.4     # resistor EXTBlock or tap active to an npn ring
 RES_MARGIN      = 0.2     # rppd EXTBlock beyond the body's sides
 RES_END         = 0.61    # rppd EXTBlock beyond the body's ends
@@ -72,7 +73,7 @@ def small_via(canvas, x, y, bottom, top, rows=1):
     """One via (or a column of two) on each level, its inner pads grown to the
     minimum metal area."""
     stack = via(canvas, x, y, bottom, top, 1, rows)
-    half_width, half_height = (PAD_HALF, PAD_HALF) if rows == 1 else (0.11, 0.35)
+    half_width, half_height = (PAD_HALF, PAD_HALF) if rows == 1 else (0.11, COLUMN_HALF)
     for layer in kit.METALS[kit.METALS.index(bottom) + 1:kit.METALS.index(top)]:
         rect(canvas, layer, x - half_width, y - half_height, x + half_width, y + half_height)
     return stack
@@ -196,8 +197,8 @@ def draw(canvas, netlist):
                for row in rows]
 
     # Levels in the north row's own frame; the south row is its mirror image
-    mid_via = finger.top + M1_SPACE + VIA_PAD + MID_LIFT
-    mid_low = mid_via - VIA_PAD
+    mid_via = finger.top + METAL_SPACE + COLUMN_HALF
+    mid_low = mid_via - COLUMN_HALF
     br1_via = finger.bottom - METAL_SPACE - VIA_PAD
 
     sides = [1, -1]
@@ -216,7 +217,6 @@ def draw(canvas, netlist):
     def band(layer, side, x1, x2, y1, y2):
         return rect(canvas, layer, x1, level(side, y1), x2, level(side, y2))
 
-    north_ring = offset + ring.top
     west_ring = min(xs[0] for xs in columns) + ring.left
     east_ring = max(xs[-1] for xs in columns) + ring.right
 
@@ -231,7 +231,7 @@ def draw(canvas, netlist):
         xs = placed[(side, "Q")]
         for x in xs:
             band("Metal1", side, x - VIA_HALF_WIDTH, x + VIA_HALF_WIDTH, collector.bottom,
-                 mid_via + VIA_PAD)
+                 mid_via + COLUMN_HALF)
             small_via(canvas, x, level(side, mid_via), "Metal1", MID_METAL, 2)
         widths = [current_width((index + 1) * EMITTER_CURRENT, MID_MINIMUM)
                   for index in range(len(xs))]
@@ -245,7 +245,7 @@ def draw(canvas, netlist):
     # VB and BR1 buses beyond MID
     # --------------------------------------------------------------------------
     # The reference collectors come up on Metal1 under MID, the bases cross
-    # their own unit on BR1_METAL from the IN side. Both buses run west.
+    # their own unit on BR1_METAL from the IN side. Both buses run east.
 
     reference_current = len(references) / 2 * EMITTER_CURRENT
     vb_width = current_width(reference_current, 0.8)
@@ -265,24 +265,19 @@ def draw(canvas, netlist):
     # --------------------------------------------------------------------------
     # Emitter bands, dummies and VSS straps
     # --------------------------------------------------------------------------
-    # The Metal2 band over each row's emitters is fed at its west end, at the
-    # east dummy and between the units nearest the row centre, so that no
-    # stretch of it carries more than its width allows.
+    # The Metal2 band over each row's emitters is fed at both dummies and
+    # between the units nearest the row centre, so that no stretch of it
+    # carries more than its width allows.
 
     row_current = max(len(row) - 2 for row in rows) * EMITTER_CURRENT
     strap_width = current_width(row_current / 2, STRAP_MINIMUM)
-    rail_width = current_width(row_current / 2, RAIL_MINIMUM)
+    rail_width = current_width(row_current / 3, RAIL_MINIMUM)
     rail_low = max(vb_high, br1_high, ring.top + RING_GAP + TAP_LENGTH / 2 - rail_width / 2) \
         + BUS_SPACE
     rail_high = rail_low + rail_width
 
-    link_layers = [layer for layer in ("Metal2", "Metal3") if layer not in (IN_METAL, BR1_METAL)]
-    link_width = current_width(EMITTER_CURRENT * 1.5, LINK_MINIMUM)
-    vss_east = west_ring - METAL_SPACE
-    vss_west = vss_east - link_width
-
     for side, row, xs in zip(sides, rows, columns):
-        band("Metal2", side, vss_west, xs[-1], emitter.bottom, emitter.top)
+        band("Metal2", side, xs[0], xs[-1], emitter.bottom, emitter.top)
         for x in (xs[0], xs[-1]):
             band("Metal1", side, x - base.width() / 2, x + base.width() / 2, base.bottom,
                  collector.top)
@@ -293,61 +288,55 @@ def draw(canvas, netlist):
             straps = [centre]
         else:
             straps = [centre - pitch / 2, centre + pitch / 2]
-        for x in straps:
+        for x in straps + [xs[0], xs[-1]]:
             band("Metal2", side, x - strap_width / 2, x + strap_width / 2, emitter.bottom,
                  rail_high)
-        band("Metal2", side, xs[-1] - strap_width / 2, xs[-1] + strap_width / 2,
-             emitter.bottom, rail_high)
 
     # --------------------------------------------------------------------------
-    # Rails, substrate ties and the west links
+    # East links and XRBR
     # --------------------------------------------------------------------------
+    # VSS, VB and BR1 of the two rows meet beyond the east dummies, where only
+    # the MID buses cross them, and the west end is left to IN. XRBR is
+    # turned between the VB and BR1 links.
 
-    vb_link_east = vss_west - BUS_SPACE
-    vb_link_west = vb_link_east - vb_width
-    br1_link_east = vb_link_west - BUS_SPACE
-    br1_link_west = br1_link_east - BR1_WIDTH
-
-    for side, xs in zip(sides, columns):
-        tap_rail(canvas, vss_west, xs[-1] + strap_width / 2, level(side, rail_low),
-                 level(side, rail_high))
-        middle = (xs[0] + xs[-1]) / 2
-        pin(canvas, "Metal2", middle - rail_width / 2, level(side, rail_high - 1.0),
-            middle + rail_width / 2, level(side, rail_high), "VSS")
-        band("Metal1", side, vb_link_west, placed[(side, "R")][-1] + STUB_WIDTH / 2,
-             vb_low, vb_high)
-        band(BR1_METAL, side, br1_link_west, placed[(side, "R")][-1] + BR1_WIDTH / 2,
-             br1_low, br1_high)
-    for layer in link_layers:
-        rect(canvas, layer, vss_west, level(-1, rail_high), vss_east, level(1, rail_high))
-    if len(link_layers) > 1:
-        for y in (level(1, emitter.center().y), level(-1, emitter.center().y), 0.0):
-            via(canvas, (vss_west + vss_east) / 2, y, "Metal2", "Metal3", 2, 2)
-    rect(canvas, "Metal1", vb_link_west, level(-1, vb_high), vb_link_east, level(1, vb_high))
-    rect(canvas, BR1_METAL, br1_link_west, level(-1, br1_high), br1_link_east,
-         level(1, br1_high))
-
-    # --------------------------------------------------------------------------
-    # XRBR west of the links, VB port at the west edge
-    # --------------------------------------------------------------------------
+    vss_west = east_ring + METAL_SPACE
+    vss_east = vss_west + LINK_WIDTH
+    vb_link_west = vss_east + BUS_SPACE
+    vb_link_east = vb_link_west + vb_width
 
     rbr_params = rppd(degeneration)
     rbr_width, rbr_length = size(rbr_params)
-    rbr_x = br1_link_west - BUS_SPACE - RES_MARGIN - rbr_width
-    rbr_y = level(1, vb_high) - PAD_OFFSET - rbr_length - 2 * PAD_OFFSET
-    rbr = place(canvas, "rppd", rbr_params, rbr_x, rbr_y)
-    rbr_pads = sorted(canvas.shapes(rbr, "Metal1"), key=lambda box: box.bottom)
-    br1_pad, vb_pad = rbr_pads[0], rbr_pads[-1]
-    small_via(canvas, br1_pad.center().x, br1_pad.center().y, "Metal1", BR1_METAL)
-    rect(canvas, BR1_METAL, br1_pad.center().x - PAD_HALF, br1_pad.center().y - PAD_HALF,
-         br1_link_east, br1_pad.center().y + PAD_HALF)
+    rbr_x = vb_link_east + PAD_HALF + rbr_length + PAD_OFFSET
+    rbr = place(canvas, "rppd", rbr_params, rbr_x, -rbr_width / 2, rotation=90)
+    rbr_pads = sorted(canvas.shapes(rbr, "Metal1"), key=lambda box: box.left)
+    vb_pad, br1_pad = rbr_pads[0], rbr_pads[-1]
+    rect(canvas, "Metal1", vb_link_east - 0.1, vb_pad.bottom, vb_pad.right, vb_pad.top)
+    br1_x = br1_pad.center().x
+    small_via(canvas, br1_x, 0.0, "Metal1", BR1_METAL)
+    br1_link_west = br1_x - PAD_HALF
+    br1_link_east = br1_link_west + max(BR1_WIDTH, 2 * PAD_HALF)
+
+    for side, xs in zip(sides, columns):
+        tap_rail(canvas, xs[0] - strap_width / 2, xs[-1] + strap_width / 2,
+                 level(side, rail_low), level(side, rail_high))
+        band("Metal2", side, xs[-1], vss_east, rail_low, rail_high)
+        middle = (xs[0] + xs[-1]) / 2
+        pin(canvas, "Metal2", middle - rail_width / 2, level(side, rail_high - 1.0),
+            middle + rail_width / 2, level(side, rail_high), "VSS")
+        band("Metal1", side, placed[(side, "R")][0] - STUB_WIDTH / 2, vb_link_east,
+             vb_low, vb_high)
+        band(BR1_METAL, side, placed[(side, "R")][0] - BR1_WIDTH / 2, br1_link_east,
+             br1_low, br1_high)
+    rect(canvas, "Metal2", vss_west, level(-1, rail_high), vss_east, level(1, rail_high))
+    rect(canvas, BR1_METAL, br1_link_west, level(-1, br1_high), br1_link_east,
+         level(1, br1_high))
     label(canvas, BR1_METAL, (br1_link_west + br1_link_east) / 2, 0.0, "BR1")
 
     # --------------------------------------------------------------------------
     # IN bus between the rows
     # --------------------------------------------------------------------------
-    # Each Q1 base drops straight onto the bus. The bus runs west over the
-    # links to Cpk, whose top plate is the port at the west edge.
+    # Each Q1 base drops straight onto the bus. Past the west dummies the bus
+    # steps up to Cpk's top plate, which is the IN port at the west edge.
 
     in_east = max(placed[(1, "Q")] + placed[(-1, "Q")])
     for side in sides:
@@ -355,7 +344,7 @@ def draw(canvas, netlist):
             band("Metal1", side, x - IN_STUB / 2, x + IN_STUB / 2, -offset - PAD_HALF, base.top)
             small_via(canvas, x, 0.0, "Metal1", IN_METAL)
 
-    in_via_x = br1_link_west - BUS_SPACE - TOP_WIDTH / 2
+    in_via_x = west_ring - METAL_SPACE - TOP_WIDTH / 2
     rect(canvas, IN_METAL, in_via_x - VIA_PAD, -IN_WIDTH / 2, in_east + PAD_HALF, IN_WIDTH / 2)
     via(canvas, in_via_x, 0.0, IN_METAL, "TopMetal1")
 
@@ -364,21 +353,16 @@ def draw(canvas, netlist):
     peak_x = in_via_x - VIA_HALF_WIDTH - METAL_SPACE - PLATE_MARGIN - peak_size
     peak = place(canvas, "cmim", peak_params, peak_x, -peak_size / 2)
     peak_plate = canvas.shapes(peak, "Metal5")[0]
-    west = min(peak_plate.left, rbr_x - RES_MARGIN)
+    west = peak_plate.left
     rect(canvas, "TopMetal1", west, -TOP_WIDTH / 2, in_via_x + TOP_WIDTH / 2, TOP_WIDTH / 2)
     pin(canvas, "TopMetal1", west, -TOP_WIDTH / 2, west + TOP_WIDTH, TOP_WIDTH / 2, "IN")
 
-    # Cpk's bottom plate down to a Metal2 tie into the VSS link
-    tie_y = -TOP_WIDTH / 2 - 1.5
+    # Cpk's bottom plate down to the south row's emitter band, run on west
+    tie_y = level(-1, emitter.center().y)
     rect(canvas, "Metal5", peak_plate.left, tie_y - VIA_PAD, peak_plate.right, peak_plate.bottom)
     via(canvas, peak_plate.center().x, tie_y, "Metal2", "Metal5")
-    rect(canvas, "Metal2", peak_plate.center().x - VIA_HALF_WIDTH, tie_y - VIA_PAD, vss_west,
-         tie_y + VIA_PAD)
-
-    # VB from XRBR's upper pad to the west edge and to the link
-    rect(canvas, "Metal1", west, vb_pad.bottom, vb_link_east, vb_pad.top)
-    rect(canvas, "Metal1", vb_pad.left, vb_pad.bottom, vb_pad.right, level(1, vb_high))
-    pin(canvas, "Metal1", west, vb_pad.bottom, west + 1.0, vb_pad.top, "VB")
+    band("Metal2", -1, peak_plate.center().x - VIA_HALF_WIDTH, columns[1][0], emitter.bottom,
+         emitter.top)
 
     # --------------------------------------------------------------------------
     # Q2, turned so that its emitter runs across both MID buses
@@ -387,7 +371,7 @@ def draw(canvas, netlist):
 
     rbl_params = rppd(bleed)
     rbl_width, rbl_length = size(rbl_params)
-    rbl_x = east_ring + RING_GAP + RES_MARGIN
+    rbl_x = br1_link_east + BUS_SPACE + RES_MARGIN
 
     cascode_nx = int(kit.parameter(cascode, "Nx"))
     q2 = place(canvas, "npn13G2", {"Nx": cascode_nx}, 0, 0, rotation=270)
@@ -429,14 +413,11 @@ def draw(canvas, netlist):
     # OUT, Q2 collector up to TopMetal1 at the north edge
     # --------------------------------------------------------------------------
 
-    # Stacks on the end and middle finger pairs only, set east of the
-    # collector strip, so that OUT keeps its pads off Q2's emitter and the
-    # MID landings
+    # One stack for each pair of fingers, set east of the collector strip to
+    # keep OUT's pads off Q2's emitter
     out_x = q2_collector.right + OUT_OFFSET
-    count = len(q2_fingers)
-    firsts = sorted({0, count // 2 - 1, count - 2})
     stacks = []
-    for first in firsts:
+    for first in range(0, len(q2_fingers) - 1, 2):
         y = (q2_fingers[first].center().y + q2_fingers[first + 1].center().y) / 2
         rect(canvas, "Metal1", q2_collector.left, y - VIA_PAD, out_x, y + VIA_PAD)
         stacks.append(via(canvas, out_x, y, "Metal1", "TopMetal1"))
@@ -447,10 +428,12 @@ def draw(canvas, netlist):
         north, "OUT")
 
     # --------------------------------------------------------------------------
-    # VCAS north from Q2's base, XRBY south of Q2
+    # VB and VCAS at the north edge, XRBY south of Q2
     # --------------------------------------------------------------------------
 
-    base_x = q2_base.center().x
+    rect(canvas, "Metal1", vb_link_west, level(-1, vb_high), vb_link_east, north)
+    pin(canvas, "Metal1", vb_link_west, north - 1.0, vb_link_east, north, "VB")
+
     rect(canvas, "Metal1", q2_base.left - 0.3, q2_base.top - 0.5, q2_base.right, north)
     pin(canvas, "Metal1", q2_base.left - 0.3, north - 1.0, q2_base.right, north, "VCAS")
 
@@ -468,7 +451,6 @@ def draw(canvas, netlist):
     # --------------------------------------------------------------------------
 
     cap_params = cmim(bypass)
-    cap_size, _ = size(cap_params)
     cap_west = max(out_x + TOP_WIDTH / 2 + PLATE_GAP, rby_x + rby_width + RES_MARGIN + 1.5)
     south = byp_pad.bottom - 0.26 - VIA_PAD - METAL_SPACE - STRAP_MINIMUM - PLATE_MARGIN
     cap = place(canvas, "cmim", cap_params, cap_west + PLATE_MARGIN, south + PLATE_MARGIN)
@@ -484,7 +466,7 @@ def draw(canvas, netlist):
     rect(canvas, "TopMetal1", byp_xs[0] - 0.82, byp_y - 0.82, cap_top.left + 2.0, byp_y + 0.82)
 
     # --------------------------------------------------------------------------
-    # South VSS: bleed, bypass plate and the port
+    # South VSS: bleed and bypass plate
     # --------------------------------------------------------------------------
 
     # The south rail runs on to the bleed's lower pad; a Metal2 strip along the
