@@ -85,7 +85,6 @@ def footprint(canvas, pcell, params):
 # Primitives not in kit.py
 # ------------------------------------------------------------------------------
 
-THICK_OXIDE = (44, 0)   # ThickGateOx, not in kit.LAYERS
 
 
 def snap(value):
@@ -95,11 +94,6 @@ def snap(value):
 
 def via(canvas, x, y, bottom, top, columns=2, rows=2):
     return canvas.via(snap(x), snap(y), bottom, top, columns=columns, rows=rows)
-
-
-def raw_rect(canvas, layer, box):
-    """A box on a layer that kit.LAYERS does not name."""
-    canvas.top.shapes(canvas.layout.layer(*layer)).insert(box)
 
 
 def topvia2_array(canvas, box):
@@ -311,7 +305,7 @@ class Array:
             left = min(box.left for box in boxes) - TGO_OVER_ACTIV
             right = max(box.right for box in boxes) + TGO_OVER_ACTIV
             top = last + self.finger_width + POLY_ENDCAP + GATE_BAR + TGO_OVER_POLY
-            raw_rect(canvas, THICK_OXIDE, pya.DBox(left, first - TGO_OVER_ACTIV, right, top))
+            canvas.rect("ThickGateOx", left, first - TGO_OVER_ACTIV, right, top)
             row += group
         for index, row_y in enumerate(self.row_y):
             boxes = [device.activ for device in self.transistors[index]]

@@ -32,12 +32,21 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "ThickGateOx": (44, 0),
 }
 
 # Pin datatype of each metal, for port labels
 PIN_DATATYPE = 2
 
+# The kit's DRC flags any shape off the 5 nm drawing grid
+GRID = 0.005
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def snap(value):
+    """A length in um on the drawing grid."""
+    return round(value / GRID) * GRID
 
 
 def um(value):
@@ -68,7 +77,7 @@ class Canvas:
         cell = self.layout.create_cell(pcell, LIBRARY, params)
         if cell is None:
             raise RuntimeError(f"the kit has no PCell {pcell}")
-        trans = pya.DCplxTrans(1.0, rotation, mirror, pya.DVector(x, y))
+        trans = pya.DCplxTrans(1.0, rotation, mirror, pya.DVector(snap(x), snap(y)))
         return self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def shapes(self, instance, layer, datatype=None):
@@ -86,6 +95,7 @@ class Canvas:
     # --------------------------------------------------------------------------
 
     def rect(self, layer, x1, y1, x2, y2, datatype=None):
+        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layer(layer, datatype)).insert(box)
         return box
@@ -100,6 +110,17 @@ class Canvas:
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
                   "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)}
         return self.device("via_stack", params, x, y)
+
+    def tap_rail(self, x1, x2, y1, y2, tap_length=1.0, step=5.0):
+        """A Metal2 rail on VSS from y1 to y2 over a ptap1 strip, tied down
+        with a Metal1 to Metal2 via every step um."""
+        centre = (y1 + y2) / 2
+        self.device("ptap1", {"w": um(snap(x2 - x1)), "l": um(tap_length)}, x1,
+                    centre - tap_length / 2)
+        self.rect("Metal2", x1, y1, x2, y2)
+        count = max(2, int((x2 - x1) / step))
+        for index in range(count):
+            self.via(x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1), centre, "Metal1", "Metal2")
 
     def label(self, layer, x, y, text):
         """A port or net label on a metal's pin datatype, at a point on that metal."""

@@ -125,18 +125,6 @@ def active_ring(canvas, instance):
     raise RuntimeError("npn13G2 has no Activ ring")
 
 
-def tap_rail(canvas, x1, x2, y1, y2):
-    """A Metal2 rail on VSS over a ptap1 strip, with Metal1 to Metal2 vias."""
-    centre = (y1 + y2) / 2
-    place(canvas, "ptap1", {"w": kit.um(snap(x2 - x1)), "l": kit.um(TAP_LENGTH)}, x1,
-          centre - TAP_LENGTH / 2)
-    rect(canvas, "Metal2", x1, y1, x2, y2)
-    count = max(2, int((x2 - x1) / TAP_STEP))
-    for index in range(count):
-        x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
-        via(canvas, x, centre, "Metal1", "Metal2")
-
-
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
@@ -317,8 +305,8 @@ def draw(canvas, netlist):
     br1_link_east = br1_link_west + max(BR1_WIDTH, 2 * PAD_HALF)
 
     for side, xs in zip(sides, columns):
-        tap_rail(canvas, xs[0] - strap_width / 2, xs[-1] + strap_width / 2,
-                 level(side, rail_low), level(side, rail_high))
+        canvas.tap_rail(xs[0] - strap_width / 2, xs[-1] + strap_width / 2,
+                        level(side, rail_low), level(side, rail_high), TAP_LENGTH, TAP_STEP)
         band("Metal2", side, xs[-1], vss_east, rail_low, rail_high)
         middle = (xs[0] + xs[-1]) / 2
         pin(canvas, "Metal2", middle - rail_width / 2, level(side, rail_high - 1.0),

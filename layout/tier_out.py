@@ -161,17 +161,6 @@ def lying_resistor(canvas, params, west_pad, y):
     return device, pads[0], pads[-1]
 
 
-def tap_rail(canvas, x1, x2, y):
-    """A ptap1 strip under Metal1 and a Metal2 rail, on VSS."""
-    place(canvas, "ptap1", {"w": kit.um(x2 - x1), "l": kit.um(TAP_LENGTH)}, x1,
-          y - TAP_LENGTH / 2)
-    horizontal(canvas, "Metal2", x1, x2, y, RAIL_WIDTH)
-    count = max(2, int((x2 - x1) / TAP_STEP))
-    for index in range(count):
-        x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
-        via(canvas, x, y, "Metal1", "Metal2")
-
-
 def row_order(rf, reference):
     """Row A of the pair, reference units at both ends and the RF units spread
     evenly between them. Row B is row A turned end for end, so both kinds
@@ -380,7 +369,8 @@ def draw(canvas, netlist):
     tap_east = (count - 1) * pitch + psd.right
     for row in rows.values():
         y_rail = row.y(u_rail)
-        tap_rail(canvas, west, tap_east, y_rail)
+        canvas.tap_rail(west, tap_east, y_rail - RAIL_WIDTH / 2, y_rail + RAIL_WIDTH / 2,
+                        TAP_LENGTH, TAP_STEP)
         horizontal(canvas, "Metal2", tap_east, plate_west - 0.5, y_rail, RAIL_WIDTH)
         stack(canvas, plate_west - 0.5 - PAD_SIDE / 2, y_rail, "Metal2", "Metal5")
         horizontal(canvas, "Metal5", plate_west - 0.5 - PAD_SIDE, plate_west + PLATE_MARGIN,
