@@ -7,12 +7,13 @@ M-SSDA design notes
 =====================
 
 These notes keep each failure met while the first cut was designed, with its
-cause and fix, and the records that the design review asked for. Every figure
-comes from a schematic simulation. A figure that names a bench comes from
-``signoff sim signoff/mssda.toml`` on that bench. A figure that names none
-comes from a scratch ngspice run of the schematic with the kit's corner
-libraries, made while the block was designed. Those scratch decks are not
-kept.
+cause and fix, and the records that the design review asked for. Sections 1
+to 6 come from schematic simulations. Section 7 covers the drawn core, whose
+figures say whether they come from the extraction or the schematic. A figure
+that names a bench comes from ``signoff sim signoff/mssda.toml`` on that
+bench. A figure that names none comes from a scratch ngspice run with the
+kit's corner libraries, made while the block was designed. Those scratch
+decks are not kept.
 
 1. Tiers and lines
 ==================
@@ -1288,8 +1289,10 @@ through a VCVS, so the copy sits at the macro's operating point. The pin
 under test also follows the node's AC voltage and is read through a 0 V
 source, while every other pin is held at its DC value and grounded at
 10 GHz. Im(Y)/omega of the pin, less the named wire and MIM capacitors of the
-cell, is the device's share. Capacitor values are read from the elements, so
-a resizing needs no edit of the bench.
+cell, was the device's share in the tables below. Once the core was drawn,
+the named wire capacitors left the cells, so the bench now gives each pin
+whole, devices and in-cell wiring, and section 7.2 compares the extraction
+with the estimates pin by pin.
 
 The capacitance of each line node of the first cut is given in the following
 table, in fF, from ``signoff sim signoff/mssda.toml line_nodes --corner C``
@@ -1490,10 +1493,10 @@ against 87.6 fF and 4.8 fF at its output against 4.6 fF. Once the core is
 drawn, its wire estimates leave the cells and the extracted capacitance joins
 the pin totals, so the extraction is compared pin by pin.
 
-The bench ``vce`` reads the references by instance, and ``emitters`` reads
+The bench ``vce`` read the references by instance, and ``emitters`` read
 every emitter of Q1 and Q3 by instance. An extraction renames parallel
-instances (X0, X1 and so on), so these lists and the named capacitors of
-``line_nodes`` must be mapped to the extracted names.
+instances (X0, X1 and so on), so both now find the units by their nets
+(section 7.5).
 
 6.5 Bench failures
 ------------------
@@ -1511,3 +1514,335 @@ missing from the transient plots after ``reset``. The bench reads each
 instance's value once the transient has ended, which is that of its last
 point. In a scratch run these readings agreed with the branch currents to
 1e-7.
+
+7. Drawn core
+=============
+
+7.1 Partition and drawing
+-------------------------
+Each mirror's reference now sits in its tier cell, so that its units can
+stand in the RF row. Qr1 with its 225 ohm base resistor moved into the input
+tier and Qr2 with its 5 kohm base resistor into the output tier, each cell
+gaining a port VB. The bias cell keeps the PMOS mirror, the VGP filter, the
+I2 feed resistor and the bypasses of VB1, VB2 and VGP. In the top level the
+input tier's VB joins VB1R, beside the bypass, since the 0.1 nH route
+estimate lies between the core and Rtin at the end of the input line. The
+output tier's VB joins VB2. The figures of the tier, DAC, power and ``vce``
+benches were unchanged at tt by the move, and the emitter-sharing
+rows moved only because the mismatch draw follows the instance order
+(1.296 and 1.325 at fast against 1.311 and 1.308, schematic).
+
+``make layout`` runs layout/draw.py in KLayout, which draws each cell from
+the kit's PCells through one module a cell (tier_in.py, tier_out.py,
+bias.py) on the primitives of kit.py. Every count and size is read from the
+cell's SPICE file. The drawn cells are given in the following table (run
+``signoff run signoff/core.toml``, commit bf707d2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Arrangement
+   * - mssda_tier_in
+     - 99.41 x 28.04
+     - 2,787
+     - Two rows in mirror image about the IN bus, Q R Q Q Q R Q over
+       Q R Q Q R Q, offset by half a pitch so that Q1 and Qr1 share one
+       centroid, a dummy at each row end, rings shared at a 5.8 um pitch.
+       Q2 (Nx=10) turned across both MID buses at the east end.
+   * - mssda_tier_out
+     - 119.17 x 21.20
+     - 2,526
+     - Two rows of ten in mirror image about the B3 bus, row B row A
+       reversed, so that Q3 and Qr2 share one centre both ways, a dummy
+       at each row end. Cc at the west edge, its Metal5 plate the IN port.
+   * - mssda_bias
+     - 141.20 x 124.40
+     - 17,565
+     - The 29 PMOS in one NWell, seven rows of four with the two diode
+       devices at the centroid and an ng=1 dummy at each row end, under
+       the five MIM capacitors.
+
+The three cells add up to 22,878 um2 against the plan's 150 x 150 um
+(22,500 um2) for the core. They are not yet placed in one cell, and about
+4,300 um2 of the bias cell holds no MIM.
+
+7.2 Extracted capacitance against the estimates
+-----------------------------------------------
+The capacitance of each line net of the tier cells, the sum of its
+capacitance to ground and to every other net, is given in the following
+table in fF. The first cuts are the extractions of commits 5eaa700 and
+3f37481, the final ones those of ``signoff run signoff/core.toml`` on
+commit bf707d2, all capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Schematic estimate
+     - First cut
+     - Final
+   * - mssda_tier_in
+     - IN
+     - 3
+     - 11.5
+     - 8.62
+   * -
+     - MID
+     - 3
+     - 23.0
+     - 21.07
+   * -
+     - OUT
+     - 2
+     - 6.4
+     - 6.54
+   * - mssda_tier_out
+     - IN (Cc bottom plate)
+     - 3.9
+     - 5.8
+     - 5.79
+   * -
+     - B3
+     - 3
+     - 20.6
+     - 13.02
+   * -
+     - MID
+     - 3
+     - 20.1
+     - 14.77
+   * -
+     - OUT
+     - 2
+     - 1.3
+     - 1.25
+
+Every estimate was low. One npn13G2 base or collector pad extracts at about
+0.28 fF before any wire, a via stack to Metal5 adds about 0.3 fF, Q2's
+emitter alone is 4.8 fF, and the kit's extraction gives 60 to 80 aF per um
+of any thin line, mostly fringe, whatever its layer. A 45 um bus along a row
+of units therefore costs about 3 fF, and nine or ten pads about 2.5 fF more.
+Cc's own top plate counts 3.85 fF of edge field as wiring.
+
+Each line pin of the tiers, devices and in-cell wiring, is given in the
+following table in fF at code 12 and 10 GHz, from ``signoff sim
+signoff/mssda.toml line_nodes`` on the extraction and with ``--schematic``,
+whose cells now hold no wire estimate, so that the difference is the drawn
+wiring as the line sees it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Corner
+     - Schematic, devices
+     - Extracted
+     - Drawn wiring
+     - Old estimate
+   * - IN1 (input tier)
+     - tt
+     - 86.82
+     - 95.70
+     - 8.88
+     - 3
+   * -
+     - slow_hot
+     - 98.51
+     - 107.38
+     - 8.87
+     -
+   * -
+     - fast_cold
+     - 76.71
+     - 85.60
+     - 8.88
+     -
+   * - OUT1C (input tier)
+     - tt
+     - 22.83
+     - 27.17
+     - 4.33
+     - 2
+   * -
+     - slow_hot
+     - 25.53
+     - 29.87
+     - 4.35
+     -
+   * -
+     - fast_cold
+     - 20.49
+     - 24.81
+     - 4.33
+     -
+   * - OUT1 (output tier, through Cc)
+     - tt
+     - 69.10
+     - 82.50
+     - 13.39
+     - 3.9, and 3 at B3
+   * -
+     - slow_hot
+     - 79.16
+     - 92.27
+     - 13.11
+     -
+   * -
+     - fast_cold
+     - 59.17
+     - 72.75
+     - 13.58
+     -
+   * - OUT2 (output tier)
+     - tt
+     - 2.84
+     - 3.80
+     - 0.96
+     - 2
+   * -
+     - slow_hot
+     - 3.19
+     - 4.17
+     - 0.98
+     -
+   * -
+     - fast_cold
+     - 2.52
+     - 3.46
+     - 0.95
+     -
+
+The top level adds its own estimates on each node (8 fF on IN1, OUT1 and
+OUT2, 4 fF on OUT1C), which stay until the macro itself is drawn. The
+intermediate line carries the most: 13 fF more than the schematic through
+Cc, where 6 fF had been allowed.
+
+7.3 S11 at 32 GHz on the extracted input tier
+---------------------------------------------
+With the first drawn input tier S11 at 32 GHz at slow_hot went from -8.75 dB
+on the schematic to -6.75 dB, against the row's -7 dB (``signoff sim
+signoff/mssda.toml amp --corner slow_hot``, all three cells extracted, first
+cuts). The IN bus ran on Metal3 under the VSS straps of the emitters on
+Metal4 and Metal5, so 10.1 fF of IN's 11.5 fF went to VSS. The input tier
+was redrawn in two mirrored rows about one IN bus on Metal2, with the
+emitters and VSS taken out on the far side of each row and every DC link at
+the east end. IN fell to 8.62 fF and S11 at slow_hot to -7.19 dB, a margin
+of 0.19 dB (same bench, final cells).
+
+The input line was retuned on the final cells in scratch copies of the
+netlist (``signoff sim`` of each copy, amp at tt, slow_hot and fast_cold).
+S11 at 32 GHz is given in the following table in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lin1, Lin2 (nH)
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 0.209, 0.179 (committed)
+     - -8.50
+     - -7.19
+     - -9.50
+   * - 0.19, 0.179
+     - -7.95
+     - -6.92
+     - -9.00
+   * - 0.209, 0.16
+     - -8.67
+     - -7.26
+     - -9.51
+   * - 0.19, 0.16
+     - -8.13
+     - -7.00
+     - -9.35
+
+No retune bought more than 0.07 dB, as on the schematic (section 1.19),
+since S11 at the band edge follows the capacitance of the input node. The
+committed values stay. The core row tier_in_input_c, at most 106 fF so that
+S11 keeps its margin (design review K1 and K7), reads 108.8 fF at slow_hot
+and is open in signoff/pending. Of the 8.6 fF of wiring on IN, the nine
+bases alone extract at about 2.5 fF and a bus along them at about 3 fF
+(scratch extractions of probe cells), in any arrangement of nine separate
+units. Taking out Cpk would remove about 2.2 fF of MIM, not enough alone to
+close the row, and would be a change of the plan.
+
+7.4 Output tier at the band edge
+--------------------------------
+B3 loads the intermediate line through Cc, and MID sits under Q4's emitter.
+The first cut had both buses along two rows of ten, 20.6 and 20.1 fF, and
+the output tier's transfer at 32 GHz fell by 1.28 dB from its 10 GHz value
+at slow_hot against 0.54 dB on the schematic (``signoff sim
+signoff/core.toml tier_out``). The redraw mirrors row B about one B3 bus
+and puts MID on the outer side of each row, which gives 13.0 and 14.8 fF and
+a fall of 1.09 dB. The mean S21 at slow_hot with the first cut of tier 2
+alone extracted was 12.07 dB, and 12.44 dB with the redraw (scratch runs of
+the helper configuration that extracts one cell).
+
+The extracted output tier shows a small negative output conductance at
+10 GHz (-5.8 uS at tt, -11.4 uS at slow_hot, first cut), where the schematic
+gives +5 uS. It is 0.05 % of the 20 mS of the output node's load, and S22
+and the Rollett factor hold their rows on the extraction (worst -8.06 dB and
+40.9, ``signoff run signoff/mssda.toml`` on commit bf707d2).
+
+7.5 Benches on the extraction
+-----------------------------
+The extraction renames parallel units X0, X1 and so on, keeps the names of
+devices drawn once (XQ2, XQ4) but not of the resistors, and drops the
+cells' nodesets. Three failures followed, each fixed as given.
+
+1. ``vce`` and ``power`` read the tier-1 bleed by its name and stopped on
+   ``no such device n.xdut.xtier1.xrbl.nr1``. Both now sum or scan the Q1
+   units, which the deck command finds by their nets ({units CELL C B E}
+   in the deck), and ``emitters`` reads its units the same way.
+2. With the thermal nodesets gone, the amp bench stopped at slow and
+   slow_hot on a singular matrix at a row-end dummy, and every operating
+   point went through gmin stepping. An npn13G2 at zero current has no
+   operating point without gmin stepping whatever its connection, which a
+   scratch deck with one dummy on VSS and one with its collector on VB
+   both showed. The deck command now starts the thermal node of every
+   npn13G2 that it finds under the top level and leaves out instances
+   whose pins are all on one net (the dummies, which carry no current or
+   signal). The amp bench at slow_hot then needed no gmin stepping and
+   gave the same figures.
+3. The floating nets that the extraction leaves beside resistor bodies
+   carry only capacitance and did not disturb the operating point once the
+   dummies were left out.
+
+So every bench that holds a drawn cell runs through ``python3 -m
+mssda.bench deck``, which also notes in its output which cells were
+extracted. The bias and DAC benches load the bias cell with both tier cells,
+because the references that sink I1 and I2 are in them.
+
+7.6 Layout failures
+-------------------
+1. Every layer was flagged off the 5 nm grid, because positions taken from
+   PCell shapes fell between grid points (the Q1 emitter centre sits at
+   -7.5 nm) and XRBR's 1.466 um length is off the grid. kit.py now snaps
+   every coordinate, and XRBR is 1.465 um long (0.07 %).
+2. One-via and one-row via stacks leave Metal2 and Metal3 pads under the
+   0.144 um2 least area (M2.d, M3.d). The modules grow the inner pads.
+3. In the bias array an ng=1 dummy's gate bar lay between its source and
+   drain strips, so the strip extensions missed it and LVS saw 16 PMOS
+   against 2 with floating gates. The gate bar now runs across the strips.
+4. The ptap pSD stood 0.30 um from the npn ring's pSD (pSD.b, 0.31 um).
+5. A Metal4 link of VB touched a Q3 column's via pad and LVS shorted VB to
+   B3 and MID; widening a rail of the input tier shorted BYP to VSS through
+   XRBY's stacks. Both were moved clear.
+6. The extraction splits each PMOS of the bias into one device a finger
+   (357 in all), so its mismatch is drawn finger by finger, finer than the
+   schematic's one draw a device.
+
+7.7 Left open
+-------------
+Antenna and density rules were not run, and wire widths follow 1 um per mA
+because the kit's current-density tables were not readable here. The
+extraction is capacitance only, so the IN bus's 13 ohm and any common
+emitter return are not simulated; the review found that 20 pH of common
+return on tier 1 takes the flatness at slow_hot to 3.26 dB (design review
+K8), so the macro's VSS must be a mesh under both tiers. The input tier's
+two VSS rails are joined inside by 1.2 um only and must both be fed.

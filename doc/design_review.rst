@@ -367,3 +367,116 @@ in the following table.
      - Costs margin
      - Not fixed. The target is met on the nominal crossing (5.53 dB).
      - Row noise_figure at the crossings (``make crossings``)
+
+6. Review of the drawn-core plan
+================================
+
+Before the core was drawn, the references Qr1 and Qr2 moved from the bias
+cell into their tier cells, so that each can stand in its RF row. That
+change of partition, the floorplan, the bench changes, the core rows and the
+planted faults were reviewed by a fresh reader with only the specification
+and the changed plan, who worked failing cases in scratch runs of the
+schematic and of the first drawn input tier (capacitance-only extraction).
+Each finding, its fix and the test or run that covers it are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The first drawn input tier, extracted, gave S11 of -6.62 dB at
+       slow_hot (-8.60 dB on the schematic) with 11.5 fF of wiring on IN,
+       10.1 fF of it to VSS under the emitter straps. With 5 fF from IN to
+       MID on the schematic, S11 at slow_hot fails (-6.99 dB) while the
+       input capacitance reads 109.9 fF.
+     - Breaks the S11 row
+     - The input tier was redrawn as two mirrored rows about one IN bus on
+       Metal2, with no VSS metal along it: IN 8.62 fF, IN to MID 0.28 fF,
+       S11 -7.19 dB at slow_hot with the whole core extracted. Lin1 and
+       Lin2 retuned by up to 10 % gave no more than 0.07 dB (design notes
+       7.3). The core row on the input capacitance is set at 106 fF and
+       stays open at 108.8 fF.
+     - Row s11 on the extraction; core row tier_in_input_c (open)
+   * - K2
+     - The extracted core stopped at slow and slow_hot with a singular
+       matrix at a row-end dummy, the cells' thermal nodesets being lost
+       in the extraction, and ``vce`` and ``power`` failed on the bleed
+       resistor's schematic name.
+     - Stops the sign-off
+     - Every bench holding a drawn cell runs through the deck command,
+       which starts the thermal node of every npn13G2 it finds, leaves out
+       instances with every pin on one net, and finds the units of a
+       mirror by their nets. Ic1 is summed over the Q1 units (design notes
+       7.5).
+     - Every row on the extraction; unit tests of the netlist reader
+   * - K3
+     - Coupling of the RF nets into the references, 2 to 50 fF in
+       scratch runs: IN to BR1 fails S11 between 20 and 50 fF, MID to VB2
+       fails flatness at 50 fF. The drawn values are 0.2 to 2.4 fF.
+     - Holds
+     - None
+     - Scratch runs of the review
+   * - K4
+     - Qr2's collector behind the 0.1 nH route from its bypass: least K
+       unchanged to the third digit, a 100 uA kick into VB2 rings at about
+       9.5 ps and has decayed to 0.12 mV after 50 ps, route sweep 0 to
+       0.2 nH keeps K above 41.
+     - Holds
+     - None
+     - Row rollett_k; ``route_sweep``
+   * - K5
+     - The reviewer asked for tier 1's VB on the tier side of its route
+       too, which costs 0.13 to 0.28 dB of noise figure.
+     - Consistency
+     - Not adopted. Qr1 and the VB1 bypass are both in the core, while
+       Rtin sits at the far end of the input line, so the 0.1 nH route
+       estimate lies between VB1R and Rtin, where it is.
+     - Row noise_figure
+   * - K6
+     - Thermal coupling in the interleaved row, estimated from a point
+       source on silicon at the drawn pitch: Ic1 moves by -0.03 to -0.37 %
+       interleaved, against +0.6 to +1.7 % with a separate reference.
+     - Holds
+     - None
+     - Row ic1_settled
+   * - K7
+     - The planned core rows missed what matters: the input-capacitance
+       limit of 110 fF passed a cell that failed S11, the output tier's row
+       was blind to MID (30 fF more left the mean S21 at 12.035 dB), and
+       the I1/IREF row could only fail where LVS already does.
+     - Weak gate
+     - Input capacitance at most 106 fF; the output tier's transfer at
+       32 GHz against 10 GHz at least -1.5 dB; the bias row reads VB1's
+       impedance at 1 GHz, at most 10 ohm, in place of the mirror ratio.
+     - Rows of signoff/core.toml
+   * - K8
+     - A common emitter return of tier 1 is seen by neither extraction
+       mode: 20 pH raised the flatness at slow_hot to 3.26 dB, and 0.3 ohm
+       cost 0.27 dB of S21.
+     - Risk, not modelled
+     - Not fixed. The macro's VSS must be drawn as a mesh under both tiers
+       with tier 1's common return under about 5 pH; the input tier brings
+       VSS out on both of its rails for it (design notes 7.7).
+     - Open item of the macro's own layout
+   * - K9
+     - The drawn cells lost their estimated wire loads, which LVS refuses
+       as ideal elements, so a schematic run of them has no wiring.
+     - Record
+     - The rows are judged on the extraction; a ``--schematic`` run is a
+       design comparison only, and section 7.2 of the design notes gives
+       the extracted capacitance against the old estimates.
+     - Line-node comparison, design notes 7.2
+   * - K10
+     - The plan named one circuit fault, and nothing that exercises the
+       drawn core.
+     - Gap
+     - A Qr1 unit left out of the drawn input tier is caught by LVS; bit 3
+       of the DAC with four units is caught by dac_monotonic. The fault
+       that moves a figure of the model comes with the model.
+     - Faults of signoff/core.toml and signoff/mssda.toml

@@ -8,7 +8,7 @@ import os
 import pya
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH = 640
+WIDTH = 480
 
 names = (globals().get("cells") or "mssda_tier_in mssda_tier_out mssda_bias").split()
 gds = globals().get("gds") or "build/gds"

@@ -16,66 +16,89 @@ output tier runs below unity gain and carries a 5-bit current trim.
              Lin1          Lin2
 RFIN ----+--^^^^---+---^^^^---Rtin-- VB1
                    |
-              [tier_in]   Q1 CE (9 emitters) + Q2 CB, Cpk
+              [tier_in]   Q1 CE (9 emitters) + Q2 CB, Cpk, Qr1 (4) on VB1
                    | OUT1C
                    Lcc || Rcc          series peaking
                    | OUT1
 VCC --Rint--^^^^---+---^^^^--Rint-- VCC      intermediate line
                    |
-              [tier_out]  Cc, RB2 <- VB2, Q3 CE (10 emitters) + Q4 CB
+              [tier_out]  Cc, RB2, Q3 CE (10 emitters) + Q4 CB, Qr2 (10) on VB2
                    | OUT2
 VCC --Rout--^^^^---+---^^^^------------ RFOUT
            Lo1           Lo2
 
-IREF -> [bias] -> VB1, VB2, VGP     TRIM[4:0], VGP -> [trim_dac] -> I2 -> [bias]
+IREF -> [bias] -> I1 on VB1, VB2, VGP     TRIM[4:0], VGP -> [trim_dac] -> I2 -> [bias]
 VCC  -> [divider] -> VCAS1 (Vbe multiplier), VCAS2 (string)
 ```
 
+The two tiers and the bias are drawn from the kit's PCells (section 3). Each
+mirror's reference stands interleaved in its tier's RF rows.
+
 ## 1 Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the `signoff run signoff/mssda.toml` that `.ci/run` made on a clean clone of
-commit e3e7386. The trimmed rows are taken at the code that the production
-trim chose at 27 C and 2.5 V under each corner's process (12 at tt, 13 at
-the slow corners, 11 at the fast corners). The results at tt and at the worst
-corner are given in the following table.
+Every row below is judged with the drawn core (tier_in, tier_out, bias)
+simulated from its capacitance-only extraction inside the top-level lines,
+while the divider and the trim DAC are schematic. The figures come from
+`signoff run signoff/mssda.toml` on commit bf707d2, run with the commands of
+`.ci/run`. The trimmed rows are taken at the code that the production trim
+chose at 27 C and 2.5 V under each corner's process (13 at tt, 14 at the
+slow corners, 12 at the fast corners). The last column gives the worst
+figure of the schematic, with the cells' estimated wiring, from the CI run of
+commit e3e7386. The results are given in the following table.
+
+| Row | Limit | tt | Worst, extracted | Worst at | Worst, schematic | Status |
+|---|---|---|---|---|---|---|
+| Gain of a 10 GHz tone in transient (dB) | at least 12 | 13.16 | 12.94 | slow | 12.97 | met |
+| Mean S21, 1 to 32 GHz (dB) | at least 12 | 13.13 | 12.47 | slow_hot | 12.65 | met |
+| S21 from its 10 GHz value, 1 to 32 GHz (dB) | at most 3 | 0.45 | 1.87 | fast_cold | 2.15 | met |
+| Noise figure, mean of F over 2 to 30 GHz (dB) | at most 6 | 4.39 | 5.19 | slow_hot | 5.17 | met |
+| Largest S11, 1 to 32 GHz (dB) | at most -7 | -8.50 | -7.19 | slow_hot | -8.24 | met |
+| Largest S22, 1 to 32 GHz (dB) | at most -7 | -8.29 | -8.06 | slow | -8.12 | met |
+| Least Rollett K, 0.1 to 100 GHz, codes 0 to 31 | above 1 | 53.0 | 40.9 | fast | 48.4 | met |
+| Largest \|Delta\|, 0.1 to 100 GHz, codes 0 to 31 | below 1 | 0.49 | 0.53 | fast_cold | 0.51 | met |
+| S21 at 10 GHz from 13 dB after trim, process (dB) | at most 0.5 | 0.15 | 0.15 | tt | 0.14 | met |
+| S21 at 10 GHz from 13 dB after trim, 20 samples (dB) | at most 0.5 | | 0.14 | tt, sample 9 | 0.18 | met |
+| S21 at 10 GHz from 13 dB, code held over V and T (dB) | at most 0.8 | | 0.34 | tt, 85 C, 2.625 V | 0.31 | met |
+| S21 at 10 GHz before trim, process (dB) | printed | 12.81 | 12.48 to 12.98 | tt, slow, fast | 12.81 to 13.26 | |
+| S21 at 10 GHz before trim, 20 samples (dB) | printed | | 12.03 to 13.39 | tt | 12.08 to 14.43 | |
+| Supply power at code 31 (mW) | at most 60 | 34.6 | | tt | 34.6 | met |
+| Largest Vce at 2.625 V, settled (V) | at most 1.5 | 1.36 | 1.39 | slow | 1.39 | met |
+| Largest Vce at 2.625 V, reference off (V) | at most 1.5 | 1.41 | 1.43 | fast | 1.43 | met |
+| Largest Vce at 2.625 V over power-up (V) | at most 1.5 | 1.42 | 1.44 | fast | 1.44 | met |
+| Ic1 settled at tt (mA) | 6.08 to 6.72 | 6.31 | | tt | 6.31 | met |
+| Trim DAC monotonic over 32 codes | monotonic | yes | | every corner | yes | met |
+| Least collector-base voltage at 2.375 V (V) | at least 0.1 | 0.164 | 0.145 | slow | 0.145 | met |
+| Largest Ic an emitter against the card (mA) | at most 3 | 1.53 | 1.88 | fast | 1.88 | met |
+| Vbe against the card (V) | 0.65 to 0.96 | 0.76 to 0.90 | 0.693 to 0.939 | fast, slow | 0.693 to 0.939 | met |
+| Least Vce against the card (V) | at least 0.4 | 0.76 | 0.70 | fast | 0.70 | met |
+| Largest emitter share in Q1, with the thermal loop | at most 1.6 | | 1.26 | fast, sample 4 | 1.31 | met |
+| Largest emitter share in Q3, with the thermal loop | at most 1.6 | | 1.31 | fast, sample 3 | 1.31 | met |
+| Group-delay variation, 2 to 30 GHz (ps), stretch | at most 10 | 9.57 | 10.54 | fast_cold | 10.16 | missed |
+| Noise figure (dB), stretch | at most 5 | 4.39 | 5.19 | slow_hot | 5.17 | missed |
+| Model S21 at 10 GHz against the transistors (dB) | at most 0.5 | | | | | not built |
+
+The mismatch samples draw the same seeds as before, but the move of the
+references into the tier cells changed the order of the draws, so the
+sample rows of the two runs are different draws. S11 at slow_hot keeps
+0.19 dB to its row on the extraction, against 1.24 dB on the schematic,
+because the drawn input tier adds 8.9 fF to the input node where 3 fF had
+been estimated (design notes 7.2 and 7.3).
+
+The drawn core has its own rows in `signoff/core.toml`, judged on each cell
+alone at the five corners (`signoff run signoff/core.toml`, commit bf707d2),
+as given in the following table.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Gain of a 10 GHz tone in transient (dB) | at least 12 | 13.13 | 12.97 | slow | met |
-| Mean S21, 1 to 32 GHz (dB) | at least 12 | 13.23 | 12.65 | slow_hot | met |
-| S21 from its 10 GHz value, 1 to 32 GHz (dB) | at most 3 | 0.56 | 2.15 | fast_cold | met |
-| Noise figure, mean of F over 2 to 30 GHz (dB) | at most 6 | 4.38 | 5.17 | slow_hot | met |
-| Largest S11, 1 to 32 GHz (dB) | at most -7 | -8.94 | -8.24 | slow_hot | met |
-| Largest S22, 1 to 32 GHz (dB) | at most -7 | -8.36 | -8.12 | slow | met |
-| Least Rollett K, 0.1 to 100 GHz, codes 0 to 31 | above 1 | 68.4 | 48.4 | fast_cold | met |
-| Largest \|Delta\|, 0.1 to 100 GHz, codes 0 to 31 | below 1 | 0.47 | 0.51 | fast_cold | met |
-| S21 at 10 GHz from 13 dB after trim, process (dB) | at most 0.5 | 0.12 | 0.14 | slow | met |
-| S21 at 10 GHz from 13 dB after trim, 20 samples (dB) | at most 0.5 | | 0.18 | tt, sample 11 | met |
-| S21 at 10 GHz from 13 dB, code held over V and T (dB) | at most 0.8 | 0.07 | 0.31 | tt, 85 C, 2.625 V | met |
-| S21 at 10 GHz before trim, process (dB) | printed | 13.12 | 12.81 to 13.26 | tt, slow, fast | |
-| S21 at 10 GHz before trim, 20 samples (dB) | printed | | 12.08 to 14.43 | tt | |
-| Supply power at code 31 (mW) | at most 60 | 34.6 | | tt | met |
-| Largest Vce at 2.625 V, settled (V) | at most 1.5 | 1.36 | 1.39 | slow | met |
-| Largest Vce at 2.625 V, reference off (V) | at most 1.5 | 1.41 | 1.43 | fast | met |
-| Largest Vce at 2.625 V over power-up (V) | at most 1.5 | 1.42 | 1.44 | fast | met |
-| Ic1 settled at tt (mA) | 6.08 to 6.72 | 6.31 | | tt | met |
-| Trim DAC monotonic over 32 codes | monotonic | yes | | every corner | met |
-| Least collector-base voltage at 2.375 V (V) | at least 0.1 | 0.164 | 0.145 | slow | met |
-| Largest Ic an emitter against the card (mA) | at most 3 | 1.53 | 1.88 | fast | met |
-| Vbe against the card (V) | 0.65 to 0.96 | 0.76 to 0.90 | 0.693 to 0.939 | fast, slow | met |
-| Least Vce against the card (V) | at least 0.4 | 0.76 | 0.70 | fast | met |
-| Largest emitter share in Q1, with the thermal loop | at most 1.6 | | 1.31 | fast, sample 2 | met |
-| Largest emitter share in Q3, with the thermal loop | at most 1.6 | | 1.31 | fast, sample 4 | met |
-| Group-delay variation, 2 to 30 GHz (ps), stretch | at most 10 | 8.98 | 10.16 | fast_cold | missed |
-| Noise figure (dB), stretch | at most 5 | 4.38 | 5.17 | slow_hot | missed |
-| Model S21 at 10 GHz against the transistors (dB) | at most 0.5 | | | | not built |
+| Input-tier capacitance at 10 GHz (fF) | at most 106 | 96.9 | 108.8 | slow_hot | open |
+| Output-tier capacitance through Cc at 10 GHz (fF) | at most 100 | 82.5 | 92.3 | slow_hot | met |
+| Output-tier transfer at 32 GHz against 10 GHz (dB) | at least -1.5 | -0.75 | -1.09 | slow_hot | met |
+| Impedance of VB1 at 1 GHz (ohm) | at most 10 | 8.55 | 9.04 | fast | met |
 
-Every row with a bench is met at the five corners, and also at the five
-crossings of the HBT and passive corners with supply and temperature (design
-notes 5.3). The model, the drawn core, the planted faults and the datasheet
-are not built yet, and stand with the model row in `signoff/pending`. The
-design notes give the sizing, its two reviews and the attempts made.
+Every binding row of the specification is met at the five corners on the
+extraction. The input tier's capacitance row, the model, its fault and the
+datasheet stand in `signoff/pending`. The design notes give the sizing, the
+drawing, the reviews and the attempts made.
 
 ## 2 Ports
 
@@ -94,7 +117,33 @@ The supply must rise from 0 V to its final level in 0.2 us or more. A faster
 ramp drives the cascode bases through their bypass capacitors ahead of the
 supply and takes Vce of Q2 and Q4 past 1.5 V (1.81 V for Q2 at 10 ns).
 
-## 3 Files
+## 3 Drawn core
+
+`make layout` draws the input tier, the output tier and the bias from the
+kit's PCells with KLayout (layout/draw.py, one module a cell on the
+primitives of layout/kit.py), reading every count and size from the cells'
+SPICE files, and writes build/gds/CELL.gds. Each cell passes the kit's DRC
+with no error and matches its schematic in LVS (`signoff run
+signoff/core.toml`, commit bf707d2). Antenna and density rules were not run.
+The cells are given in the following table.
+
+| Cell | Size (um) | Area (um2) | Plot |
+|---|---|---|---|
+| mssda_tier_in | 99.41 x 28.04 | 2,787 | doc/layout_mssda_tier_in.png |
+| mssda_tier_out | 119.17 x 21.20 | 2,526 | doc/layout_mssda_tier_out.png |
+| mssda_bias | 141.20 x 124.40 | 17,565 | doc/layout_mssda_bias.png |
+
+The three cells add up to 22,878 um2, about 2 % over the 150 x 150 um
+budgeted for the core, and are not yet placed together. The plots are made
+by `make plots` (layout/png.py).
+
+![Input tier](doc/layout_mssda_tier_in.png)
+
+![Output tier](doc/layout_mssda_tier_out.png)
+
+![Bias](doc/layout_mssda_bias.png)
+
+## 4 Files
 
 The circuit is written as hand-made ngspice subcircuits, one block a file.
 
@@ -103,20 +152,31 @@ The circuit is written as hand-made ngspice subcircuits, one block a file.
 | cells/ | The five leaf blocks: input tier, output tier, bias, cascode-base divider, trim DAC |
 | netlist/mssda.spice | Top level: lines, terminations, lumped inductors, decoupling, estimated wiring |
 | models/mssda_inductor.spice | Lumped inductor with a Q of 15 at 20 GHz |
+| layout/ | KLayout script of the drawn core and its plot script |
 | benches/ | ngspice testbenches of the blocks and the macro |
 | mssda/ | Python: sizing tables and script, production trim, bench commands and measurements |
-| signoff/ | Sign-off configuration, the locked limits and the list of open items |
-| tests/ | Unit tests, with their own inputs in tests/cases/ |
-| doc/ | Design review table and design notes |
+| signoff/ | Sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
+| tests/ | Unit tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | Design review table, design notes and layout plots |
 
-## 4 Sign-off
+## 5 Sign-off
 
 The project needs the `signoff` tool, which judges every row of the
 specification from the project's benches. Only a run whose last line reads
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items,
 all of which stand in `signoff/pending` with their reasons. The project also
-needs ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with the
-packages in `requirements.txt`.
+needs ngspice, KLayout, Magic and Netgen with the IHP SG13G2 PDK under
+`PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+
+There are two configurations. `signoff/core.toml` runs DRC, LVS and the
+capacitance extraction of the three drawn cells and judges one or two own
+rows on each, with the planted layout fault (a Qr1 unit left out of the
+input tier, caught by LVS). `signoff/mssda.toml` judges every row of the
+specification with those cells simulated from their extraction, with the
+planted circuit fault (bit 3 of the DAC with four units, caught by the
+monotonic row). Its table labels every value "schematic", as signoff does
+for this kind of configuration; the note at the head of each bench's
+command.log states which cells were extracted.
 
 The main job, the amplifier bench at tt (trim, then gain, flatness, match and
 noise), is run by:
@@ -125,8 +185,8 @@ noise), is run by:
 signoff sim signoff/mssda.toml amp --corner tt
 ```
 
-The tests (unit tests, then `signoff run` on every configuration, then the
-list of open items) are run by:
+The tests (unit tests, the layout, then `signoff run` on every configuration,
+then the list of open items) are run by:
 
 ```
 make test
