@@ -19,8 +19,8 @@ mssda collector-emitter voltages, settled
 * Device list
 * ------------------------------------------------------------------------------
 * Emitter counts (instances times Nx) of the RF devices, to be edited when the
-* tiers are resized. The bench command fills in the reference units under the
-* names that the schematic or the extraction gives them.
+* tiers are resized. The bench command fills in the units of Q1, Q3 and the
+* references under the names that the schematic or the extraction gives them.
 
 set emitters_q2 = 10
 set emitters_q4 = 1

@@ -107,22 +107,24 @@ class Workspace:
         the sign-off netlist holds is dropped, and every npn13G2 gets its
         thermal start.
         """
-        cells = subcircuits(self.netlist.read_text())
+        netlist = self.netlist.read_text()
+        cells = subcircuits(netlist)
         lines = template.read_text().splitlines()
         text = [lines[0], self.corner_header, f".include {self.netlist}"]
+        sources = [netlist]
         for line in lines[1:]:
             include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-            if include and Path(include.group(1)).stem.lower() in cells:
-                continue
-            if include and not Path(include.group(1)).is_absolute():
-                line = f".include {ROOT / include.group(1)}"
+            if include:
+                path = Path(include.group(1))
+                if path.stem.lower() in cells:
+                    continue
+                path = path if path.is_absolute() else ROOT / path
+                if path.is_file() and ROOT in path.parents:
+                    sources.append(path.read_text())
+                line = f".include {path}"
             text.append(UNITS.sub(lambda found: " ".join(units(cells, *found.group(1).split())),
                                   line))
-        sources = [self.netlist.read_text(), "\n".join(text)]
-        for line in text:
-            include = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-            if include and Path(include.group(1)).is_file() and ROOT in Path(include.group(1)).parents:
-                sources.append(Path(include.group(1)).read_text())
+        sources.append("\n".join(text))
         control = next((index for index, line in enumerate(text)
                         if line.strip().lower() == ".control"), len(text))
         text[control:control] = thermal_starts(sources)
@@ -183,6 +185,12 @@ wrdata {name}.tone v(port2)
         return [self.folder / output for output in outputs]
 
 
+def model_index(words):
+    """Index of an instance line's model or subcircuit name, its last word
+    that is no parameter."""
+    return max(index for index, word in enumerate(words) if "=" not in word)
+
+
 def inert_dropped(source, target):
     """A copy of a netlist without the instances whose every pin is on one net.
 
@@ -197,8 +205,8 @@ def inert_dropped(source, target):
     dropped = 0
     for line in re.sub(r"\n\+", " ", source.read_text()).splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and not words[0].startswith("*"):
-            model = max(index for index, word in enumerate(words) if "=" not in word)
+        if words and words[0].lower().startswith("x"):
+            model = model_index(words)
             nets = {word.lower() for word in words[1:model]}
             if model > 2 and len(nets) == 1:
                 dropped += 1
@@ -280,7 +288,7 @@ def thermal_starts(texts):
         top.extend(outside)
 
     def model(words):
-        return next((word for word in reversed(words[1:]) if "=" not in word), "")
+        return words[model_index(words)]
 
     starts = []
 
@@ -310,9 +318,7 @@ def units(cells, cell, collector, base, emitter):
     nets = [collector.lower(), base.lower(), emitter.lower()]
     found = []
     for words in cells[cell.lower()]:
-        model = next((word for word in words[1:] if "=" not in word and
-                      word.startswith("npn13g2")), None)
-        if model == "npn13g2" and words[1:4] == nets:
+        if words[model_index(words)] == "npn13g2" and words[1:4] == nets:
             found.append(words[0])
     if not found:
         raise SimulationError(f"{cell} has no npn13G2 on {' '.join(nets)}")
