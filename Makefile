@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 TABLES  := npn13g2_ft.csv sg13_hv_nmos_gmid.csv sg13_hv_pmos_gmid.csv
 
-.PHONY: all tables layout plots unit signoff pending test amp crossings clean
+.PHONY: all tables layout density plots unit signoff pending test amp crossings clean
 
 all: tables layout
 
@@ -35,6 +35,10 @@ $(addprefix build/gds/,$(addsuffix .gds,$(CORE))) &: layout/draw.py layout/kit.p
 		$(addprefix cells/,$(addsuffix .spice,$(CORE)))
 	$(KLAYOUT) -r layout/draw.py -rd cells="$(CORE)" -rd out=build/gds
 
+# Current density of every recorded strap and via group, counted on the drawing
+density: layout
+	$(KLAYOUT) -r layout/density.py -rd cells="$(CORE)" -rd gds=build/gds
+
 plots: layout
 	$(KLAYOUT) -r layout/png.py -rd cells="$(CORE)" -rd gds=build/gds -rd out=doc
 
@@ -53,7 +57,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit density signoff pending
 
 amp:
 	signoff sim signoff/mssda.toml amp --corner tt

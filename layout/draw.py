@@ -30,5 +30,6 @@ for name in names:
     canvas = kit.Canvas(name)
     module.draw(canvas, f"cells/{name}.spice")
     canvas.write(os.path.join(out, f"{name}.gds"))
+    canvas.write_currents(os.path.join(out, f"{name}.currents.csv"))
     width, height = canvas.area()
     print(f"{name}: {width:.2f} x {height:.2f} um")

@@ -6,6 +6,7 @@
 # Lengths are in um throughout; PCell parameters are passed as strings with
 # their unit ('2u'), because a bare float is read as metres.
 
+import math
 import re
 
 import pya
@@ -43,6 +44,74 @@ GRID = 0.005
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# Maximum DC current for 11 years at 105 C, from the SG13G2 process
+# specification, section 2.15. A line carries its density times its width;
+# the specification grants narrow Metal2 to Metal5 lines a flat 0.6 mA, but
+# the density times the width is used there too, which is the stricter.
+
+LINE_MA_PER_UM = {
+    "Metal1":    1.0,
+    "Metal2":    2.0,
+    "Metal3":    2.0,
+    "Metal4":    2.0,
+    "Metal5":    2.0,
+    "TopMetal1": 15.0,
+    "TopMetal2": 16.0,
+}
+
+CUT_MA = {
+    "Cont":    0.3,
+    "Via1":    0.4,
+    "Via2":    0.4,
+    "Via3":    0.4,
+    "Via4":    0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
+}
+
+# Cut layer between each metal and the next one up
+CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
+             "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+
+# Currents are sized at 85 C and 2.625 V. Every current of the core comes from
+# the PTAT reference, so a 27 C current grows by this factor at 85 C.
+HOT = (85.0 + 273.15) / (27.0 + 273.15)
+
+
+class CurrentError(ValueError):
+    pass
+
+
+def line_limit(metal, width):
+    """Largest current in mA of a line of the given width in um."""
+    if metal not in LINE_MA_PER_UM:
+        raise CurrentError(f"no current density for {metal}")
+    if width <= 0:
+        raise CurrentError(f"{metal} line of width {width} um")
+    return LINE_MA_PER_UM[metal] * width
+
+
+def line_width(metal, current, minimum=0.0):
+    """Least width in um, on the drawing grid, of a line that carries current mA."""
+    if metal not in LINE_MA_PER_UM:
+        raise CurrentError(f"no current density for {metal}")
+    if current < 0:
+        raise CurrentError(f"negative current {current} mA")
+    needed = math.ceil(current / LINE_MA_PER_UM[metal] / GRID - 1e-9) * GRID
+    return max(needed, minimum)
+
+
+def cut_count(cut, current):
+    """Least number of cuts of a via group that carries current mA."""
+    if cut not in CUT_MA:
+        raise CurrentError(f"no current rating for {cut}")
+    if current < 0:
+        raise CurrentError(f"negative current {current} mA")
+    return max(1, math.ceil(current / CUT_MA[cut] - 1e-9))
+
 
 def snap(value):
     """A length in um on the drawing grid."""
@@ -63,6 +132,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.name = name
+        self.currents = []
 
     def layer(self, name, datatype=None):
         number, dt = LAYERS[name]
@@ -111,16 +181,49 @@ class Canvas:
                   "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)}
         return self.device("via_stack", params, x, y)
 
-    def tap_rail(self, x1, x2, y1, y2, tap_length=1.0, step=5.0):
+    def tap_rail(self, x1, x2, y1, y2, tap_length=1.0, step=5.0, tie_current=0.0):
         """A Metal2 rail on VSS from y1 to y2 over a ptap1 strip, tied down
-        with a Metal1 to Metal2 via every step um."""
+        with a Metal1 to Metal2 via every step um. tie_current is what each
+        tie carries besides the substrate's own, if Metal1 straps of the cell
+        land on the tap."""
         centre = (y1 + y2) / 2
         self.device("ptap1", {"w": um(snap(x2 - x1)), "l": um(tap_length)}, x1,
                     centre - tap_length / 2)
         self.rect("Metal2", x1, y1, x2, y2)
         count = max(2, int((x2 - x1) / step))
         for index in range(count):
-            self.via(x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1), centre, "Metal1", "Metal2")
+            x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
+            self.via(x, centre, "Metal1", "Metal2")
+            self.vias(f"tap tie {x:.1f}", "VSS", "Metal1", "Metal2", tie_current,
+                      pya.DBox(x - 0.5, centre - 0.5, x + 0.5, centre + 0.5))
+
+    # --------------------------------------------------------------------------
+    # Current-carrying straps and via groups
+    # --------------------------------------------------------------------------
+    # Each is recorded with its net, its current at 85 C and 2.625 V and its
+    # box, and layout/density.py checks the drawn metal and cuts against them.
+
+    def strap(self, name, net, metal, current, box, width=None):
+        """Record a strap; width is across the current, by default the box's
+        smaller side. Stops the drawing if the strap is too narrow."""
+        width = min(box.width(), box.height()) if width is None else width
+        if current > line_limit(metal, width) * (1 + 1e-9):
+            raise CurrentError(f"{self.name} {name}: {current:.3g} mA on {width:.3g} um of "
+                               f"{metal}, at least {line_width(metal, current):.3g} um needed")
+        self.currents.append(("strap", name, net, metal, metal, current, box, width))
+
+    def vias(self, name, net, bottom, top, current, box):
+        """Record every cut level of a via group from one metal to another,
+        drawn inside box. The cuts are counted on the drawing."""
+        self.currents.append(("vias", name, net, bottom, top, current, box, None))
+
+    def write_currents(self, path):
+        with open(path, "w") as handle:
+            handle.write("kind,name,net,bottom,top,current_ma,x1,y1,x2,y2,width_um\n")
+            for kind, name, net, bottom, top, current, box, width in self.currents:
+                handle.write(f"{kind},{name},{net},{bottom},{top},{current:.4f},{box.left:.3f},"
+                             f"{box.bottom:.3f},{box.right:.3f},{box.top:.3f},"
+                             f"{'' if width is None else f'{width:.3f}'}\n")
 
     def label(self, layer, x, y, text):
         """A port or net label on a metal's pin datatype, at a point on that metal."""
