@@ -80,6 +80,23 @@ CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Vi
 # the PTAT reference, so a 27 C current grows by this factor at 85 C.
 HOT = (85.0 + 273.15) / (27.0 + 273.15)
 
+# Pin currents of the core cells in mA at 85 C and 2.625 V, at the fast corner
+# and code 31, where they are largest: the settled operating point of the
+# macro with the extracted core (vce bench, fast, 2.625 V). Ic1 is what the
+# tier-1 return carries beside I1 and the 0.1 mA bleed.
+CURRENTS = {
+    "tier_in_vss":  11.04,
+    "tier_in_vb":   3.27,
+    "ic1":          7.67,
+    "tier_out_vss": 3.54,
+    "tier_out_vb":  1.66,
+    "bias_vcc":     3.40,
+}
+
+# Largest emitter current over the row's mean on the mismatch samples
+# (emitter_share_q1 and emitter_share_q3 at fast), for a single unit's stack
+EMITTER_SHARE = 1.31
+
 
 class CurrentError(ValueError):
     pass
