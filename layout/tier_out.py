@@ -9,32 +9,50 @@ import pya
 import kit
 
 # ------------------------------------------------------------------------------
+# Currents at 85 C and 2.625 V, fast corner, code 31 (mA)
+# ------------------------------------------------------------------------------
+# IC2 is what Q3's collectors carry on the tier_out bench at the fast corner
+# (ic2_code31_ma, 1.736 mA). VSS returns VB's feed and Q4's emitter current,
+# so Q4 carries VSS less VB, and the bleed takes the rest of it. Base currents
+# are taken at a tenth of the collector current, well above the npn's 1/beta.
+
+VSS_CURRENT  = kit.CURRENTS["tier_out_vss"]
+VB_CURRENT   = kit.CURRENTS["tier_out_vb"]
+IC2          = 1.74
+Q4_CURRENT   = VSS_CURRENT - VB_CURRENT
+BLEED        = Q4_CURRENT - IC2
+BASE_SHARE   = 0.1
+
+# One row of each mirror returns half of the cell. Either rail, either end
+# column and either join must carry what a single VSS pin would bring to it.
+ROW_CURRENT  = VSS_CURRENT / 2
+
+# ------------------------------------------------------------------------------
 # Widths and clearances (um)
 # ------------------------------------------------------------------------------
 
-MID_WIDTH      = 0.7     # one row of Q3 collectors, 0.7 mA at most
-MID_JOIN_WIDTH = 1.4     # both rows, on to Q4 and the bleed
+MID_WIDTH      = 0.7     # one row of Q3 collectors and its link
 B3_WIDTH       = 0.5
-BR2_WIDTH      = 0.4
+B3_OFFSET      = 0.75    # B3 bus north of the gap line, clear of BR2 on it
+BR2_WIDTH      = 0.3
 STUB_WIDTH     = 0.3
 VB_WIDTH       = 0.8
 VB_LINK_WIDTH  = 1.4
 LINK_WIDTH     = 0.8
-STRAP_WIDTH    = 1.8     # Metal1 over each dummy, base to rail
-RAIL_WIDTH     = 1.2
+STRAP_WIDTH    = 1.8     # Metal1 over each dummy, shorting its terminals
 TAP_LENGTH     = 1.0
 TAP_STEP       = 5.0
-VSS_PORT_WIDTH = 4.0
-OUT_WIDTH      = 1.4
 VCAS_WIDTH     = 0.8
 BASE_WIDTH     = 0.5     # Q4 base to RBY
-TAB_WIDTH      = 1.0
 PORT_DEPTH     = 1.0
+TM1_MINIMUM    = 1.64    # TM1.a
 
 COLLECTOR_LIFT = 0.6     # unit stacks moved off the emitter Metal2
 BASE_LIFT      = 0.5
 VB_SPACE       = 1.5     # MID bus to VB bus, across layers
+M1_SPACE       = 0.18
 M2_SPACE       = 0.24    # M2.e, wide lines
+COLUMN_SPACE   = 0.3     # end column to the VB bus
 VIA_PAD        = 0.31    # half size of a 2 x 2 via_stack pad
 VIA_OVERLAP    = 0.06
 OUT_LIFT       = 0.5     # OUT stack clear of the MID stack below
@@ -43,11 +61,11 @@ PLATE_GAP      = 0.3     # Metal5 island to a MIM bottom plate
 RING_GAP       = 0.4     # resistor EXTBlock to an npn ring
 TM1_PAD        = 0.82    # half size of the TopMetal1 pad of a via_stack
 
-COLLECTOR_VIAS = 2       # 0.14 mA a Q3 unit
-OUT_VIAS       = 3       # columns of the 2-row stack under OUT
+COLLECTOR_VIAS = 2       # each Q3 stack, twice what its current needs
 
 GRID           = 0.005
 RF_METAL       = "Metal5"  # MID and B3, as far from the substrate as the MIM allows
+NO_METAL_FILL  = (160, 0)  # NoMetFiller, fill blocked on every metal
 
 # rppd end pads and MIM plates around the PCell origin
 PAD_OFFSET     = 0.28    # pad centre beyond each end of the body
@@ -81,8 +99,9 @@ def place(canvas, pcell, params, x, y, rotation=0, mirror=False):
     return canvas.device(pcell, params, grid(x), grid(y), rotation=rotation, mirror=mirror)
 
 
-def via(canvas, x, y, bottom, top, columns=2):
-    return canvas.via(grid(x), grid(y), bottom, top, columns=columns)
+def via(canvas, x, y, bottom, top, columns=2, rows=2):
+    """The kit's via_stack; returns the box of its pads."""
+    return canvas.via(grid(x), grid(y), bottom, top, columns=columns, rows=rows).dbbox()
 
 
 def box(canvas, layer, x1, y1, x2, y2):
@@ -101,6 +120,10 @@ def vertical(canvas, layer, x, y1, y2, width):
     return box(canvas, layer, x - width / 2, y1, x + width / 2, y2)
 
 
+def width_for(metal, current, minimum=0.0):
+    return grid_up(max(kit.line_width(metal, current), minimum))
+
+
 def stack_pad(columns):
     """Width and height of the pads of a single-row via stack."""
     width = max(columns * VIA_PITCH - VIA_PITCH + VIA_SIZE + 2 * VIA_END, PAD_SIDE)
@@ -109,19 +132,21 @@ def stack_pad(columns):
 
 
 def stack(canvas, x, y, bottom, top, columns=1):
-    """One row of vias from a metal up to another, centred at (x, y).
+    """One row of vias from a metal up to another, centred at (x, y); returns
+    the box of its pads.
 
     The kit's via_stack draws its 1 x 1 pads below the least metal area, so
     these pads are grown to it."""
     metals = kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]
     width, height = stack_pad(columns)
     for metal in metals:
-        box(canvas, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        pad = box(canvas, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     for metal in metals[:-1]:
         for column in range(columns):
             centre = x + (column - (columns - 1) / 2) * VIA_PITCH
             box(canvas, CUTS[metal], centre - VIA_SIZE / 2, y - VIA_SIZE / 2,
                 centre + VIA_SIZE / 2, y + VIA_SIZE / 2)
+    return pad
 
 
 def metal1_boxes(canvas, instance, key):
@@ -193,11 +218,14 @@ def profile(canvas, instance):
 class Row:
     """One unit row; u runs away from the gap, towards the collectors."""
 
-    def __init__(self, origin, sign, order):
-        self.origin, self.sign, self.order = origin, sign, order
+    def __init__(self, name, origin, sign, order):
+        self.name, self.origin, self.sign, self.order = name, origin, sign, order
 
     def y(self, u):
         return self.origin + self.sign * u
+
+    def span(self, u1, u2):
+        return sorted((self.y(u1), self.y(u2)))
 
     def band(self, canvas, layer, x1, x2, u1, u2):
         return box(canvas, layer, x1, self.y(u1), x2, self.y(u2))
@@ -218,12 +246,21 @@ def draw(canvas, netlist):
     rbr = resistor(kit.instances(netlist, "XRBR")[0])
     rbl = resistor(kit.instances(netlist, "XRBL")[0])
     rby = resistor(kit.instances(netlist, "XRBY")[0])
-    cc = capacitor(kit.instances(netlist, "XCC")[0])
+    cc_fields = kit.instances(netlist, "XCC")[0]
+    cc = capacitor(cc_fields)
     cby = capacitor(kit.instances(netlist, "XCBY")[0])
+
+    # Cc's first terminal is its top plate
+    cc_top_net, cc_bottom_net = (field.upper() for field in cc_fields[1:3])
+    if {cc_top_net, cc_bottom_net} != {"IN", "B3"}:
+        raise ValueError(f"XCC joins {cc_top_net} and {cc_bottom_net}, not IN and B3")
 
     units = {"Q": {"Nx": int(kit.parameter(q3[0], "Nx"))},
              "R": {"Nx": int(kit.parameter(qr2[0], "Nx"))},
              "D": {"Nx": 1}}
+    q3_unit = IC2 / len(q3) * kit.EMITTER_SHARE
+    qr2_unit = VB_CURRENT / len(qr2) * kit.EMITTER_SHARE
+    row_vb = VB_CURRENT / 2
 
     # --------------------------------------------------------------------------
     # Unit geometry
@@ -245,19 +282,27 @@ def draw(canvas, netlist):
     u_gap = -gap / 2
 
     order = row_order(len(q3), len(qr2))
-    rows = {"A": Row(gap, 1, ["D"] + order + ["D"]),
-            "B": Row(0.0, -1, ["D"] + order[::-1] + ["D"])}
-    count = len(rows["A"].order)
-    y_gap = rows["A"].y(u_gap)
+    rows = {"A": Row("A", gap, 1, ["D"] + order + ["D"]),
+            "B": Row("B", 0.0, -1, ["D"] + order[::-1] + ["D"])}
+    row_a, row_b = rows["A"], rows["B"]
+    count = len(row_a.order)
+    y_gap = row_a.y(u_gap)
 
-    collector_pad = stack_pad(COLLECTOR_VIAS)
+    rail_width = width_for("Metal2", VSS_CURRENT)
+    vb_stack = kit.cut_count("Via2", row_vb)
+    collector_pad = stack_pad(max(COLLECTOR_VIAS, kit.cut_count("Via1", q3_unit)))
     base_pad = stack_pad(1)
     u_collector = collector[1] - collector_pad[1] / 2 + COLLECTOR_LIFT
     u_base = emitter[0] - M2_SPACE - base_pad[1] / 2 - BASE_LIFT
     u_mid = (u_collector - collector_pad[1] / 2, u_collector - collector_pad[1] / 2 + MID_WIDTH)
     u_vb = u_mid[1] + VB_SPACE + VB_WIDTH / 2
     u_rail = max(psd.top + TAP_GAP + TAP_LENGTH / 2,
-                 u_vb + VB_WIDTH / 2 + M2_SPACE + RAIL_WIDTH / 2)
+                 u_vb + VB_WIDTH / 2 + M2_SPACE + rail_width / 2)
+
+    # BR2 keeps the gap line, where its Metal1 is farthest from the Q3 base
+    # stacks, and B3 moves north of it
+    y_b3 = y_gap + B3_OFFSET
+    y_br2 = y_gap
 
     q_columns = sorted({index for row in rows.values() for index in row.columns("Q")})
     r_columns = sorted({index for row in rows.values() for index in row.columns("R")})
@@ -274,28 +319,71 @@ def draw(canvas, netlist):
         for index, kind in enumerate(row.order):
             x = index * pitch
             place(canvas, "npn13G2", units[kind], x, row.origin, mirror=row.sign < 0)
+            name = f"{row.name}{index}"
 
             if kind == "Q":
-                stack(canvas, x, row.y(u_collector), "Metal1", RF_METAL, columns=COLLECTOR_VIAS)
+                pad = stack(canvas, x, row.y(u_collector), "Metal1", RF_METAL,
+                            columns=max(COLLECTOR_VIAS, kit.cut_count("Via1", q3_unit)))
+                canvas.vias(f"Q3 {name} collector", "MID", "Metal1", RF_METAL, q3_unit, pad)
+                strap = row.band(canvas, "Metal1", x - collector_pad[0] / 2,
+                                 x + collector_pad[0] / 2, collector[0], u_collector)
+                canvas.strap(f"Q3 {name} collector", "MID", "Metal1", q3_unit, strap,
+                             width=strap.width())
                 stack(canvas, x, row.y(u_base), "Metal1", RF_METAL)
-                row.band(canvas, "Metal1", x - collector_pad[0] / 2, x + collector_pad[0] / 2,
-                         collector[0], u_collector)
                 row.band(canvas, "Metal1", x - base_pad[0] / 2, x + base_pad[0] / 2,
                          base[1], u_base)
-                vertical(canvas, RF_METAL, x, row.y(u_base), y_gap, base_pad[0])
+                vertical(canvas, RF_METAL, x, *sorted((row.y(u_base), y_b3)), base_pad[0])
             elif kind == "R":
-                row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
-                         collector[0], u_vb)
-                stack(canvas, x, row.y(u_vb), "Metal1", "Metal2", columns=2)
-                row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
-                         base[1], u_gap)
+                strap = row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
+                                 collector[0], u_vb)
+                canvas.strap(f"Qr2 {name} collector", "VB", "Metal1", qr2_unit, strap,
+                             width=STUB_WIDTH)
+                pad = stack(canvas, x, row.y(u_vb), "Metal1", "Metal2", columns=2)
+                canvas.vias(f"Qr2 {name} collector", "VB", "Metal1", "Metal2", qr2_unit, pad)
+                vertical(canvas, "Metal1", x, *sorted((row.y(base[1]), y_br2)), STUB_WIDTH)
             else:
                 row.band(canvas, "Metal1", x - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2,
-                         base[0], u_rail)
+                         base[0], collector[1])
 
-        # Emitters along the row, out through the dummies to the rail
-        row.band(canvas, "Metal2", -STRAP_WIDTH / 2, (count - 1) * pitch + STRAP_WIDTH / 2,
-                 emitter[0], emitter[1])
+        # Emitters along the row, out to both end columns
+        band = row.band(canvas, "Metal2", -STRAP_WIDTH / 2,
+                        (count - 1) * pitch + STRAP_WIDTH / 2, emitter[0], emitter[1])
+        canvas.strap(f"row {row.name} emitters", "VSS", "Metal2", ROW_CURRENT, band)
+
+    # --------------------------------------------------------------------------
+    # VSS: rails, end columns and joins
+    # --------------------------------------------------------------------------
+    # At each end of the rows a Metal2 column over the dummies takes both
+    # emitter bands to both rails. Between the rows it narrows to a join that
+    # passes under B3 at the west end and under MID at the east end, because
+    # it only carries what one rail passes to the other. The rails stop at the
+    # columns, away from Cc and Q4, and each is a VSS pin over its length.
+
+    column_reach = x_vb - VB_LINK_WIDTH / 2 - COLUMN_SPACE
+    column_start = -STRAP_WIDTH / 2
+    columns = {"west": (column_start, column_reach),
+               "east": ((count - 1) * pitch - column_reach, (count - 1) * pitch - column_start)}
+    rail_west, rail_east = columns["west"][0], columns["east"][1]
+    neck = width_for("Metal2", ROW_CURRENT)
+    for end, (x1, x2) in columns.items():
+        centre = (x1 + x2) / 2
+        for row in rows.values():
+            row.band(canvas, "Metal2", x1, x2, emitter[0], u_rail)
+            y1, y2 = row.span(emitter[1], u_rail - rail_width / 2)
+            canvas.strap(f"{end} column row {row.name}", "VSS", "Metal2", VSS_CURRENT,
+                         pya.DBox(x1, y1, x2, y2), width=x2 - x1)
+        y1, y2 = row_b.y(emitter[0]), row_a.y(emitter[0])
+        join = vertical(canvas, "Metal2", centre, y1, y2, neck)
+        canvas.strap(f"{end} join", "VSS", "Metal2", ROW_CURRENT, join, width=neck)
+
+    for row in rows.values():
+        y_rail = row.y(u_rail)
+        canvas.tap_rail(rail_west, rail_east, y_rail - rail_width / 2, y_rail + rail_width / 2,
+                        TAP_LENGTH, TAP_STEP)
+        rail = pya.DBox(rail_west, grid(y_rail - rail_width / 2), rail_east,
+                        grid(y_rail + rail_width / 2))
+        canvas.strap(f"rail {row.name}", "VSS", "Metal2", VSS_CURRENT, rail)
+        canvas.pin("Metal2", rail, "VSS")
 
     # --------------------------------------------------------------------------
     # East end: Q4, its base bypass and the output
@@ -304,13 +392,16 @@ def draw(canvas, netlist):
     # MID comes along the gap line and up into its emitter.
 
     x_q4 = count * pitch
-    y_q4 = rows["A"].origin
+    y_q4 = row_a.origin
     cascode = place(canvas, "npn13G2", {"Nx": int(kit.parameter(q4, "Nx"))}, x_q4, y_q4)
     q4_collector, q4_base = (metal1_boxes(canvas, cascode, lambda s: s.center().y)[index]
                              for index in (-1, 0))
     q4_emitter = canvas.shapes(cascode, "Metal2")[0]
     q4_psd = canvas.shapes(cascode, "pSD")[0]
-    via(canvas, x_q4, q4_emitter.center().y, "Metal2", RF_METAL)
+    emitter_cuts = kit.cut_count("Via2", Q4_CURRENT)
+    pad = via(canvas, x_q4, q4_emitter.center().y, "Metal2", RF_METAL,
+              columns=math.ceil(emitter_cuts / 2), rows=2)
+    canvas.vias("Q4 emitter", "MID", "Metal2", RF_METAL, Q4_CURRENT, pad)
 
     # RBY on its side east of Q4, its west pad on Q4's base
     rby_west = q4_psd.right + RING_GAP + RES_END - PAD_OFFSET
@@ -328,7 +419,7 @@ def draw(canvas, netlist):
     cc_width, cc_length = size(cc)
     _, cby_length = size(cby)
     plate_west = x_byp + VIA_PAD + PLATE_GAP
-    plate_top = max(rows["A"].y(u_rail) + RAIL_WIDTH / 2,
+    plate_top = max(row_a.y(u_rail) + rail_width / 2,
                     y_gap + cc_length / 2 + PLATE_MARGIN)
     plate_bottom = plate_top - cby_length - 2 * PLATE_MARGIN
     bypass = place(canvas, "cmim", cby, plate_west + PLATE_MARGIN, plate_bottom + PLATE_MARGIN)
@@ -336,47 +427,55 @@ def draw(canvas, netlist):
     box(canvas, "TopMetal1", x_byp - TM1_PAD, byp_y[0] - TM1_PAD, cby_top.left + 1.0,
         byp_y[-1] + TM1_PAD)
 
+    # CBY's plate on rail B alone, so that no DC current loops through it
+    y_rail = row_b.y(u_rail)
+    horizontal(canvas, "Metal2", rail_east, plate_west, y_rail, rail_width)
+    pad = via(canvas, plate_west, y_rail, "Metal2", "Metal5", columns=2, rows=3)
+    canvas.vias("CBY plate", "VSS", "Metal2", "Metal5", 0.0, pad)
+
     # OUT straight up from Q4's collector
+    out_width = width_for("Metal5", Q4_CURRENT)
+    out_cuts = kit.cut_count("Via1", Q4_CURRENT)
     y_out = q4_collector.top + VIA_OVERLAP + VIA_PAD + OUT_LIFT
-    box(canvas, "Metal1", q4_collector.left, q4_collector.bottom, q4_collector.right,
-        y_out + VIA_PAD)
-    via(canvas, x_q4, y_out, "Metal1", "Metal5", columns=OUT_VIAS)
+    collector_width = width_for("Metal1", Q4_CURRENT, q4_collector.width())
+    strap = box(canvas, "Metal1", x_q4 - collector_width / 2, q4_collector.bottom,
+                x_q4 + collector_width / 2, y_out + VIA_PAD)
+    canvas.strap("Q4 collector", "OUT", "Metal1", Q4_CURRENT, strap, width=strap.width())
+    pad = via(canvas, x_q4, y_out, "Metal1", "Metal5", columns=math.ceil(out_cuts / 2))
+    canvas.vias("Q4 collector", "OUT", "Metal1", "Metal5", Q4_CURRENT, pad)
 
     # --------------------------------------------------------------------------
     # West end: RB2 and Cc
     # --------------------------------------------------------------------------
-    # RB2's upper pad sits on the gap line, where B3 goes up to Cc's top plate.
+    # RB2's upper pad sits on the B3 line, where B3 meets the plate of Cc that
+    # faces it.
 
     rb2_width, _ = size(rb2)
     x_rb2 = west - RING_GAP - RES_MARGIN - rb2_width / 2
-    y_rb2 = upright_resistor(canvas, rb2, x_rb2, y_gap)
-    stack(canvas, x_rb2, y_gap, "Metal1", "Metal5")
-    via(canvas, x_rb2, y_gap, "Metal5", "TopMetal1")
-    stack(canvas, x_rb2, y_rb2, "Metal1", "Metal3")
-    horizontal(canvas, "Metal3", x_rb2, x_vb, y_rb2, LINK_WIDTH)
+    y_rb2 = upright_resistor(canvas, rb2, x_rb2, y_b3)
+    stack(canvas, x_rb2, y_b3, "Metal1", "Metal5")
+    pad = stack(canvas, x_rb2, y_rb2, "Metal1", "Metal3")
+    canvas.vias("RB2 feed", "VB", "Metal1", "Metal3", IC2 * BASE_SHARE, pad)
+    link = horizontal(canvas, "Metal3", x_rb2, x_vb, y_rb2, LINK_WIDTH)
+    canvas.strap("RB2 feed", "VB", "Metal3", IC2 * BASE_SHARE, link)
 
     cc_east = x_rb2 - VIA_PAD - PLATE_GAP
     cc_west = cc_east - cc_width - 2 * PLATE_MARGIN
     coupling = place(canvas, "cmim", cc, cc_west + PLATE_MARGIN, y_gap - cc_length / 2)
     cc_top = canvas.shapes(coupling, "TopMetal1")[0]
-    horizontal(canvas, "TopMetal1", cc_top.right - 1.0, x_rb2, y_gap, 2 * TM1_PAD)
+    if cc_top_net == "B3":
+        via(canvas, x_rb2, y_b3, "Metal5", "TopMetal1")
+        horizontal(canvas, "TopMetal1", cc_top.right - 1.0, x_rb2, y_b3, 2 * TM1_PAD)
+        pin(canvas, "Metal5", cc_west, y_b3 - 1.0, cc_west + PORT_DEPTH, y_b3 + 1.0, "IN")
+    else:
+        pin(canvas, "TopMetal1", cc_top.left, y_b3 - TM1_MINIMUM / 2,
+            cc_top.left + TM1_MINIMUM, y_b3 + TM1_MINIMUM / 2, "IN")
 
     # --------------------------------------------------------------------------
-    # Outer side: rails, RBR and the bleed
+    # Outer side: RBR and the bleed
     # --------------------------------------------------------------------------
 
-    row_a, row_b = rows["A"], rows["B"]
-    tap_east = (count - 1) * pitch + psd.right
-    for row in rows.values():
-        y_rail = row.y(u_rail)
-        canvas.tap_rail(west, tap_east, y_rail - RAIL_WIDTH / 2, y_rail + RAIL_WIDTH / 2,
-                        TAP_LENGTH, TAP_STEP)
-        horizontal(canvas, "Metal2", tap_east, plate_west - 0.5, y_rail, RAIL_WIDTH)
-        stack(canvas, plate_west - 0.5 - PAD_SIDE / 2, y_rail, "Metal2", "Metal5")
-        horizontal(canvas, "Metal5", plate_west - 0.5 - PAD_SIDE, plate_west + PLATE_MARGIN,
-                   y_rail, TAB_WIDTH)
-
-    rail_outer = row_b.y(u_rail) - RAIL_WIDTH / 2
+    rail_outer = row_b.y(u_rail) - rail_width / 2
     rbr_width, _ = size(rbr)
     rbl_width, rbl_length = size(rbl)
     y_rbr = rail_outer - RING_GAP - RES_MARGIN - rbr_width / 2
@@ -384,39 +483,64 @@ def draw(canvas, netlist):
 
     _, _, rbr_vb_pad = lying_resistor(canvas, rbr, x_br2, y_rbr)
     stack(canvas, x_br2, y_rbr, "Metal1", "Metal3")
-    stack(canvas, x_br2, y_gap, "Metal1", "Metal3")
-    vertical(canvas, "Metal3", x_br2, y_rbr, y_gap, LINK_WIDTH)
+    stack(canvas, x_br2, y_br2, "Metal1", "Metal3")
+    vertical(canvas, "Metal3", x_br2, y_rbr, y_br2, LINK_WIDTH)
     x_rbr_vb = rbr_vb_pad.center().x
-    stack(canvas, x_rbr_vb, y_rbr, "Metal1", "Metal3")
-    stack(canvas, x_rbr_vb, row_b.y(u_vb), "Metal2", "Metal3", columns=2)
-    vertical(canvas, "Metal3", x_rbr_vb, y_rbr, row_b.y(u_vb), LINK_WIDTH)
+    qr2_bases = VB_CURRENT * BASE_SHARE
+    pad = stack(canvas, x_rbr_vb, y_rbr, "Metal1", "Metal3")
+    canvas.vias("RBR feed", "VB", "Metal1", "Metal3", qr2_bases, pad)
+    pad = stack(canvas, x_rbr_vb, row_b.y(u_vb), "Metal2", "Metal3", columns=2)
+    canvas.vias("RBR feed row B", "VB", "Metal2", "Metal3", qr2_bases, pad)
+    link = vertical(canvas, "Metal3", x_rbr_vb, y_rbr, row_b.y(u_vb), LINK_WIDTH)
+    canvas.strap("RBR feed", "VB", "Metal3", qr2_bases, link)
 
+    # RBL's VSS pad goes up to rail B on Metal2, clear of the tap ties
     rbl_west = x_link - PAD_OFFSET - rbl_length - PAD_OFFSET
     _, vss_pad, _ = lying_resistor(canvas, rbl, rbl_west, y_rbl)
-    stack(canvas, x_link, y_rbl, "Metal1", RF_METAL)
-    vertical(canvas, "Metal1", vss_pad.center().x, y_rbl, row_b.y(u_rail), STUB_WIDTH)
+    pad = stack(canvas, x_link, y_rbl, "Metal1", RF_METAL)
+    canvas.vias("bleed MID end", "MID", "Metal1", RF_METAL, BLEED, pad)
+    x_bleed = vss_pad.center().x
+    pad = stack(canvas, x_bleed, y_rbl, "Metal1", "Metal2")
+    canvas.vias("bleed VSS end", "VSS", "Metal1", "Metal2", BLEED, pad)
+    link = vertical(canvas, "Metal2", x_bleed, y_rbl, row_b.y(u_rail), STUB_WIDTH)
+    canvas.strap("bleed VSS end", "VSS", "Metal2", BLEED, link, width=STUB_WIDTH)
 
     # --------------------------------------------------------------------------
     # Buses
     # --------------------------------------------------------------------------
 
     q_x = [index * pitch for index in q_columns]
-    horizontal(canvas, RF_METAL, x_rb2, q_x[-1] + base_pad[0] / 2, y_gap, B3_WIDTH)
+    west_end = cc_east - PLATE_MARGIN if cc_bottom_net == "B3" else x_rb2
+    horizontal(canvas, RF_METAL, west_end, q_x[-1] + base_pad[0] / 2, y_b3, B3_WIDTH)
     horizontal(canvas, "Metal1", r_columns[0] * pitch - STUB_WIDTH / 2,
-               r_columns[-1] * pitch + STUB_WIDTH / 2, y_gap, BR2_WIDTH)
+               r_columns[-1] * pitch + STUB_WIDTH / 2, y_br2, BR2_WIDTH)
 
     for row in rows.values():
         first = min(row.columns("Q")) * pitch
-        row.band(canvas, RF_METAL, first - collector_pad[0] / 2, x_link + MID_JOIN_WIDTH / 2,
-                 u_mid[0], u_mid[1])
+        mid = row.band(canvas, RF_METAL, first - collector_pad[0] / 2, x_link + MID_WIDTH / 2,
+                       u_mid[0], u_mid[1])
+        canvas.strap(f"MID row {row.name}", "MID", RF_METAL, IC2 / 2, mid)
         last = max(row.columns("R")) * pitch
-        row.band(canvas, "Metal2", x_vb - VB_LINK_WIDTH / 2, last + collector_pad[0] / 2,
-                 u_vb - VB_WIDTH / 2, u_vb + VB_WIDTH / 2)
-        stack(canvas, x_vb, row.y(u_vb), "Metal2", "Metal3", columns=2)
+        bus = row.band(canvas, "Metal2", x_vb - VB_LINK_WIDTH / 2, last + collector_pad[0] / 2,
+                       u_vb - VB_WIDTH / 2, u_vb + VB_WIDTH / 2)
+        canvas.strap(f"VB row {row.name}", "VB", "Metal2", row_vb, bus)
+        pad = stack(canvas, x_vb, row.y(u_vb), "Metal2", "Metal3", columns=vb_stack)
+        canvas.vias(f"VB row {row.name}", "VB", "Metal2", "Metal3", row_vb, pad)
 
-    vertical(canvas, RF_METAL, x_link, y_rbl, row_a.y(u_mid[1]), MID_JOIN_WIDTH)
-    horizontal(canvas, RF_METAL, x_link, x_q4 + MID_JOIN_WIDTH / 2, y_gap, MID_JOIN_WIDTH)
-    vertical(canvas, RF_METAL, x_q4, y_gap, q4_emitter.center().y, MID_JOIN_WIDTH)
+    # MID: both row bands and the bleed meet at x_link, then go to Q4
+    mid_join = width_for("Metal5", Q4_CURRENT)
+    link = vertical(canvas, RF_METAL, x_link, y_gap, row_a.y(u_mid[1]), MID_WIDTH)
+    canvas.strap("MID link row A", "MID", RF_METAL, IC2 / 2, link, width=MID_WIDTH)
+    link = vertical(canvas, RF_METAL, x_link, row_b.y(u_mid[1]), y_gap, MID_WIDTH)
+    canvas.strap("MID link row B", "MID", RF_METAL, IC2 / 2, link, width=MID_WIDTH)
+    link = vertical(canvas, RF_METAL, x_link, y_rbl, row_b.y(u_mid[1]), MID_WIDTH)
+    canvas.strap("MID link bleed", "MID", RF_METAL, BLEED, link, width=MID_WIDTH)
+    link = horizontal(canvas, RF_METAL, x_link - MID_WIDTH / 2, x_q4 + mid_join / 2, y_gap,
+                      mid_join)
+    canvas.strap("MID to Q4", "MID", RF_METAL, Q4_CURRENT, link, width=mid_join)
+    link = vertical(canvas, RF_METAL, x_q4, y_gap - mid_join / 2, q4_emitter.center().y,
+                    mid_join)
+    canvas.strap("MID up to Q4", "MID", RF_METAL, Q4_CURRENT, link, width=mid_join)
 
     # --------------------------------------------------------------------------
     # Ports and probed nets
@@ -425,24 +549,32 @@ def draw(canvas, netlist):
     south = min(plate_bottom, y_rb2 - 1.0, y_rbr - rbr_width / 2 - RES_MARGIN - 0.5)
     north = plate_top
 
-    vertical(canvas, "Metal3", x_vb, south, row_a.y(u_vb), VB_LINK_WIDTH)
-    vertical(canvas, "Metal5", x_q4, y_out - VIA_PAD, north, OUT_WIDTH)
+    link = vertical(canvas, "Metal3", x_vb, south, row_a.y(u_vb), VB_LINK_WIDTH)
+    canvas.strap("VB link", "VB", "Metal3", VB_CURRENT, link, width=VB_LINK_WIDTH)
+    line = vertical(canvas, "Metal5", x_q4, y_out - VIA_PAD, north, out_width)
+    canvas.strap("OUT", "OUT", "Metal5", Q4_CURRENT, line, width=out_width)
     x_vcas = vcas_pad.center().x
     stack(canvas, x_vcas, vcas_pad.bottom + 0.3, "Metal1", "Metal3")
     vertical(canvas, "Metal3", x_vcas, south, vcas_pad.bottom + 0.3, VCAS_WIDTH)
-    x_vss = (rbr_vb_pad.right + vss_pad.left) / 2
-    vertical(canvas, "Metal2", x_vss, south, row_b.y(u_rail), VSS_PORT_WIDTH)
 
-    pin(canvas, "Metal5", cc_west, y_gap - 1.0, cc_west + PORT_DEPTH, y_gap + 1.0, "IN")
-    pin(canvas, "Metal5", x_q4 - OUT_WIDTH / 2, north - PORT_DEPTH, x_q4 + OUT_WIDTH / 2, north,
+    pin(canvas, "Metal5", x_q4 - out_width / 2, north - PORT_DEPTH, x_q4 + out_width / 2, north,
         "OUT")
     pin(canvas, "Metal3", x_vcas - VCAS_WIDTH / 2, south, x_vcas + VCAS_WIDTH / 2,
         south + PORT_DEPTH, "VCAS")
     pin(canvas, "Metal3", x_vb - VB_LINK_WIDTH / 2, south, x_vb + VB_LINK_WIDTH / 2,
         south + PORT_DEPTH, "VB")
-    pin(canvas, "Metal2", x_vss - VSS_PORT_WIDTH / 2, south, x_vss + VSS_PORT_WIDTH / 2,
-        south + PORT_DEPTH, "VSS")
 
     canvas.label(RF_METAL, grid(x_link), grid(y_gap), "MID")
-    canvas.label(RF_METAL, grid((q_x[0] + q_x[1]) / 2), grid(y_gap), "B3")
-    canvas.label("Metal3", grid(x_br2), grid((y_gap + y_rbr) / 2), "BR2")
+    canvas.label(RF_METAL, grid((q_x[0] + q_x[1]) / 2), grid(y_b3), "B3")
+    canvas.label("Metal3", grid(x_br2), grid((y_br2 + y_rbr) / 2), "BR2")
+
+    # --------------------------------------------------------------------------
+    # Fill exclusion
+    # --------------------------------------------------------------------------
+    # The rows, the line nodes and both MIMs fill the cell, so chip fill is kept
+    # off all of it. The block is drawn on NoMetFiller, which the kit's metal
+    # filler honours on every metal, because Magic reads the per-metal nofill
+    # datatypes as obstructions and then extracts almost no wiring capacitance.
+
+    outline = canvas.top.dbbox()
+    canvas.top.shapes(canvas.layout.layer(*NO_METAL_FILL)).insert(outline)
