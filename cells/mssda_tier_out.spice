@@ -9,7 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * Cc 414 fF divides with the Q3 input, so the middle line sees about 77 fF
-* of tier 2 (mssda.sizing). Its bottom plate faces IN.
+* of tier 2 (mssda.sizing). Its bottom plate faces IN. Turned the other way,
+* the extracted tier loads the middle line with 0.8 fF less, but S11 and mean
+* S21 at slow_hot each lose about 0.01 dB.
 XCC     B3    IN                cap_cmim w=16.61u l=16.61u
 
 * RB2 5 kohm, coupling corner near 65 MHz
