@@ -48,8 +48,20 @@ SUPPLY_BUS     = 3.0     # metal 4
 GATE_BUS       = 1.5
 IREF_LINE      = 1.0
 BUS_GAP        = 1.0
-SIGNAL_WIDTH   = 2.0     # I2 carries up to 1.4 mA
+SIGNAL_WIDTH   = 2.0
 PIN            = 1.0
+
+# ------------------------------------------------------------------------------
+# Currents at 85 C and 2.625 V, fast corner, code 31 (mA)
+# ------------------------------------------------------------------------------
+# IREF is what the bias bench sinks at the fast corner (iref_a, 0.1193 mA).
+# The three trunks of a net run in parallel and their split follows the wire
+# resistance, so each trunk is sized for the whole of its net.
+
+I1_CURRENT     = kit.CURRENTS["tier_in_vb"]
+VCC_CURRENT    = kit.CURRENTS["bias_vcc"]
+I2_CURRENT     = kit.CURRENTS["tier_out_vb"]
+IREF_CURRENT   = 0.12
 
 
 # ------------------------------------------------------------------------------
@@ -85,8 +97,6 @@ def footprint(canvas, pcell, params):
 # Primitives not in kit.py
 # ------------------------------------------------------------------------------
 
-
-
 def snap(value):
     """Round a via centre to 10 nm, so that its cuts land on the 5 nm grid."""
     return round(value * 100.0) / 100.0
@@ -97,7 +107,8 @@ def via(canvas, x, y, bottom, top, columns=2, rows=2):
 
 
 def topvia2_array(canvas, box):
-    """TopVia2 cuts filling a box of TopMetal1 that TopMetal2 covers."""
+    """TopVia2 cuts filling a box of TopMetal1 that TopMetal2 covers; returns
+    the box."""
     inner = box.enlarged(-TOPVIA2_ENCL, -TOPVIA2_ENCL)
     pitch = TOPVIA2 + TOPVIA2_SPACE
     columns = int((inner.width() + TOPVIA2_SPACE) // pitch)
@@ -111,15 +122,20 @@ def topvia2_array(canvas, box):
             x = x0 + column * pitch
             y = y0 + row * pitch
             canvas.rect("TopVia2", x, y, x + TOPVIA2, y + TOPVIA2)
+    return box
 
 
 def via_row(canvas, x1, x2, y, bottom, top, width):
-    """Stacked vias along a horizontal overlap, one stack every 4 um."""
+    """Stacked vias along a horizontal overlap, one stack every 4 um; returns
+    the box around them."""
     count = max(1, int((x2 - x1) // 4.0))
     step = (x2 - x1) / count
     columns = max(1, int((width - 0.1) // 0.41))
+    around = pya.DBox()
     for index in range(count):
-        via(canvas, x1 + (index + 0.5) * step, y, bottom, top, columns=min(columns, 4), rows=2)
+        around += via(canvas, x1 + (index + 0.5) * step, y, bottom, top,
+                      columns=min(columns, 4), rows=2).dbbox()
+    return around
 
 
 def gate_contacts(canvas, fingers, y):
@@ -165,8 +181,12 @@ class Transistor:
             canvas.rect("Metal1", strip.left, strip.top, strip.right, self.gate.bottom)
 
     def strap(self, canvas, strips, y):
+        """One column of three Via1 on each strip; returns the box around them."""
+        around = pya.DBox()
         for strip in strips:
-            via(canvas, strip.center().x, y, "Metal1", "Metal2", columns=1, rows=3)
+            around += via(canvas, strip.center().x, y, "Metal1", "Metal2", columns=1,
+                          rows=3).dbbox()
+        return around
 
 
 # ------------------------------------------------------------------------------
@@ -214,6 +234,8 @@ class Array:
             raise ValueError("the array is drawn for a diode of two devices")
         self.copy_params = mos_params(copies[0])
         self.diode_params = mos_params(diodes[0])
+        self.copy_current = I1_CURRENT / len(copies)
+        self.diode_current = IREF_CURRENT / len(diodes)
         self.finger_width = size(copies[0], "w") / self.copy_params["ng"]
         self.dummy_params = {"w": kit.um(self.finger_width), "l": self.copy_params["l"], "ng": 1}
         self.rows, self.slots = arrangement(len(copies))
@@ -257,6 +279,9 @@ class Array:
 
     def length(self, name):
         return self.lengths["diode" if is_diode(name) else "copy"]
+
+    def current(self, name):
+        return self.diode_current if is_diode(name) else self.copy_current
 
     def place(self, cx, y0):
         canvas = self.canvas
@@ -327,6 +352,7 @@ class Array:
     def straps(self):
         canvas = self.canvas
         self.vcc_y, self.drain_y, self.gate_y = [], [], []
+        self.row_supply, self.row_drain = [], []
         for index, row_y in enumerate(self.row_y):
             devices = self.transistors[index]
             dummies = self.dummies[2 * index:2 * index + 2]
@@ -336,23 +362,35 @@ class Array:
             self.vcc_y.append(vcc_y)
             self.drain_y.append(drain_y)
             self.gate_y.append(gate_y)
+            supply = sum(self.current(device.name) for device in devices)
+            drain = sum(self.current(device.name) for device in devices
+                        if not is_diode(device.name))
+            self.row_supply.append(supply)
+            self.row_drain.append(drain)
 
             # supply, across dummies too
-            canvas.rect("Metal2", dummies[0].activ.left, vcc_y - VCC_STRAP / 2,
-                        dummies[1].activ.right, vcc_y + VCC_STRAP / 2)
-            for dummy in dummies:
+            strap = canvas.rect("Metal2", dummies[0].activ.left, vcc_y - VCC_STRAP / 2,
+                                dummies[1].activ.right, vcc_y + VCC_STRAP / 2)
+            canvas.strap(f"VCC row {index}", "VCC", "Metal2", supply, strap)
+            for side, dummy in zip(("west", "east"), dummies):
                 dummy.tie_to_gate(canvas, dummy.sources + dummy.drains)
-                dummy.strap(canvas, dummy.sources + dummy.drains, vcc_y)
+                area = dummy.strap(canvas, dummy.sources + dummy.drains, vcc_y)
+                canvas.vias(f"dummy row {index} {side}", "VCC", "Metal1", "Metal2", 0.0, area)
 
             # drains and gates, split where a diode device breaks the row
             runs = []
             for device in devices:
-                device.strap(canvas, device.sources, vcc_y)
-                device.strap(canvas, device.drains, drain_y)
+                current = self.current(device.name)
+                drain_net = "IREF" if is_diode(device.name) else "VB1"
+                area = device.strap(canvas, device.sources, vcc_y)
+                canvas.vias(f"{device.name} source", "VCC", "Metal1", "Metal2", current, area)
+                area = device.strap(canvas, device.drains, drain_y)
+                canvas.vias(f"{device.name} drain", drain_net, "Metal1", "Metal2", current, area)
                 if is_diode(device.name):
                     device.tie_to_gate(canvas, device.drains)
-                    canvas.rect("Metal2", device.activ.left, drain_y - DRAIN_STRAP / 2,
-                                device.activ.right, drain_y + DRAIN_STRAP / 2)
+                    strap = canvas.rect("Metal2", device.activ.left, drain_y - DRAIN_STRAP / 2,
+                                        device.activ.right, drain_y + DRAIN_STRAP / 2)
+                    canvas.strap(f"{device.name} drain", "IREF", "Metal2", current, strap)
                     runs.append(None)
                     continue
                 via(canvas, device.activ.center().x, gate_y, "Metal1", "Metal2",
@@ -364,8 +402,9 @@ class Array:
                 else:
                     runs.append([device.activ.left, device.activ.right])
             for run in filter(None, runs):
-                canvas.rect("Metal2", run[0], drain_y - DRAIN_STRAP / 2,
-                            run[1], drain_y + DRAIN_STRAP / 2)
+                strap = canvas.rect("Metal2", run[0], drain_y - DRAIN_STRAP / 2,
+                                    run[1], drain_y + DRAIN_STRAP / 2)
+                canvas.strap(f"VB1 row {index}", "VB1", "Metal2", drain, strap)
                 canvas.rect("Metal2", run[0], gate_y + GATE_METAL / 2 + 0.05 - GATE_STRAP,
                             run[1], gate_y + GATE_METAL / 2 + 0.05)
 
@@ -379,31 +418,45 @@ class Array:
         self.gate_x = [x + TRUNK_OFFSET for x in self.centres]
         self.drain_x = list(self.centres)
 
-        for x in self.drain_x:
-            canvas.rect("Metal3", x - SUPPLY_TRUNK / 2, self.drain_y[0] - DRAIN_STRAP / 2,
-                        x + SUPPLY_TRUNK / 2, drain_bus_y + SUPPLY_BUS / 2)
-            for y in self.drain_y:
-                via(canvas, x, y, "Metal2", "Metal3", columns=3, rows=3)
-            via(canvas, x, drain_bus_y, "Metal3", "Metal4", columns=3, rows=4)
+        for number, x in enumerate(self.drain_x):
+            trunk = canvas.rect("Metal3", x - SUPPLY_TRUNK / 2, self.drain_y[0] - DRAIN_STRAP / 2,
+                                x + SUPPLY_TRUNK / 2, drain_bus_y + SUPPLY_BUS / 2)
+            canvas.strap(f"VB1 trunk {number}", "VB1", "Metal3", I1_CURRENT, trunk)
+            for index, y in enumerate(self.drain_y):
+                area = via(canvas, x, y, "Metal2", "Metal3", columns=3, rows=3).dbbox()
+                canvas.vias(f"VB1 trunk {number} row {index}", "VB1", "Metal2", "Metal3",
+                            self.row_drain[index], area)
+            area = via(canvas, x, drain_bus_y, "Metal3", "Metal4", columns=3, rows=4).dbbox()
+            canvas.vias(f"VB1 trunk {number} to bus", "VB1", "Metal3", "Metal4", I1_CURRENT, area)
         for x in self.gate_x:
             canvas.rect("Metal3", x - GATE_TRUNK / 2, gate_bus_y - GATE_BUS / 2,
                         x + GATE_TRUNK / 2, self.gate_y[-1] + 0.35)
             for y in self.gate_y:
                 via(canvas, x, y, "Metal2", "Metal3", columns=2, rows=1)
             via(canvas, x, gate_bus_y, "Metal3", "Metal4", columns=2, rows=2)
-        for x in self.supply_x:
-            canvas.rect("Metal3", x - SUPPLY_TRUNK / 2, supply_bus_y - SUPPLY_BUS / 2,
-                        x + SUPPLY_TRUNK / 2, self.vcc_y[-1] + VCC_STRAP / 2)
-            for y in self.vcc_y:
-                via(canvas, x, y, "Metal2", "Metal3", columns=3, rows=3)
-            for y in self.taps:
-                via(canvas, x, y + TAP_WIDTH / 2, "Metal1", "Metal3", columns=3, rows=2)
-            via(canvas, x, supply_bus_y, "Metal3", "Metal4", columns=3, rows=4)
+        for number, x in enumerate(self.supply_x):
+            trunk = canvas.rect("Metal3", x - SUPPLY_TRUNK / 2, supply_bus_y - SUPPLY_BUS / 2,
+                                x + SUPPLY_TRUNK / 2, self.taps[-1] + TAP_WIDTH)
+            canvas.strap(f"VCC trunk {number}", "VCC", "Metal3", VCC_CURRENT, trunk)
+            for index, y in enumerate(self.vcc_y):
+                area = via(canvas, x, y, "Metal2", "Metal3", columns=3, rows=3).dbbox()
+                canvas.vias(f"VCC trunk {number} row {index}", "VCC", "Metal2", "Metal3",
+                            self.row_supply[index], area)
+            for index, y in enumerate(self.taps):
+                area = via(canvas, x, y + TAP_WIDTH / 2, "Metal1", "Metal3", columns=3,
+                           rows=2).dbbox()
+                canvas.vias(f"VCC trunk {number} tap {index}", "VCC", "Metal1", "Metal3", 0.0,
+                            area)
+            area = via(canvas, x, supply_bus_y, "Metal3", "Metal4", columns=3, rows=4).dbbox()
+            canvas.vias(f"VCC trunk {number} to bus", "VCC", "Metal3", "Metal4", VCC_CURRENT,
+                        area)
 
         # diode drains to the IREF line on metal 4
         self.iref_y = self.drain_y[self.centre_row]
-        for x in self.diode_centres:
-            via(canvas, x, self.iref_y, "Metal2", "Metal4", columns=2, rows=2)
+        for number, x in enumerate(self.diode_centres):
+            area = via(canvas, x, self.iref_y, "Metal2", "Metal4", columns=2, rows=2).dbbox()
+            canvas.vias(f"IREF diode {number}", "IREF", "Metal2", "Metal4", self.diode_current,
+                        area)
 
 
 # ------------------------------------------------------------------------------
@@ -481,10 +534,12 @@ def draw(canvas, netlist):
     drain_bus_y = array.top + BUS_GAP + SUPPLY_BUS / 2
     array.trunks(gate_bus_y, supply_bus_y, drain_bus_y)
 
-    canvas.rect("Metal4", min(array.drain_x) - SUPPLY_TRUNK, drain_bus_y - SUPPLY_BUS / 2,
-                max(array.drain_x) + SUPPLY_TRUNK, drain_bus_y + SUPPLY_BUS / 2)
-    canvas.rect("Metal4", min(array.supply_x) - SUPPLY_TRUNK, supply_bus_y - SUPPLY_BUS / 2,
-                max(array.supply_x) + SUPPLY_TRUNK, supply_bus_y + SUPPLY_BUS / 2)
+    bus = canvas.rect("Metal4", min(array.drain_x) - SUPPLY_TRUNK, drain_bus_y - SUPPLY_BUS / 2,
+                      max(array.drain_x) + SUPPLY_TRUNK, drain_bus_y + SUPPLY_BUS / 2)
+    canvas.strap("VB1 bus", "VB1", "Metal4", I1_CURRENT, bus)
+    bus = canvas.rect("Metal4", min(array.supply_x) - SUPPLY_TRUNK, supply_bus_y - SUPPLY_BUS / 2,
+                      max(array.supply_x) + SUPPLY_TRUNK, supply_bus_y + SUPPLY_BUS / 2)
+    canvas.strap("VCC bus", "VCC", "Metal4", VCC_CURRENT, bus)
 
     cap = {key: Capacitor(canvas, caps[key], *placed[key]) for key in placed}
     top_a, top_b, top_c = (cap[key] for key in bypass)
@@ -525,7 +580,8 @@ def draw(canvas, netlist):
             spot = pya.DBox(tap_x - 0.5, y - 0.6, tap_x + 1.5, y + 0.6).to_itype(dbu)
             landed = (pya.Region(spot) - vss).is_empty()
             if landed and all(abs(y - other) > 3.0 for other in keep_out):
-                via(canvas, tap_x + TAP_WIDTH / 2, y, "Metal1", "Metal5")
+                area = via(canvas, tap_x + TAP_WIDTH / 2, y, "Metal1", "Metal5").dbbox()
+                canvas.vias(f"p tap {tap_x:.1f} {y:.1f}", "VSS", "Metal1", "Metal5", 0.0, area)
             y += 5.0
 
     # --------------------------------------------------------------------------
@@ -541,11 +597,13 @@ def draw(canvas, netlist):
     canvas.rect("Metal1", high.left, high.bottom, high.right, array.iref_y + 0.3)
     low_y = low.bottom - 0.15
     via(canvas, low.center().x, low_y, "Metal1", "Metal4")
-    via(canvas, high.center().x, array.iref_y, "Metal1", "Metal4")
+    area = via(canvas, high.center().x, array.iref_y, "Metal1", "Metal4").dbbox()
+    canvas.vias("VGP filter", "IREF", "Metal1", "Metal4", 0.0, area)
 
     iref = pya.DBox(0.0, array.iref_y - IREF_LINE / 2,
                     max(array.diode_centres) + 0.5, array.iref_y + IREF_LINE / 2)
     canvas.rect("Metal4", iref.left, iref.bottom, iref.right, iref.top)
+    canvas.strap("IREF", "IREF", "Metal4", IREF_CURRENT, iref)
     canvas.pin("Metal4", pya.DBox(0.0, iref.bottom, PIN, iref.top), "IREF")
 
     # --------------------------------------------------------------------------
@@ -571,38 +629,44 @@ def draw(canvas, netlist):
     # VCC to the filter's bottom plate and the bottom edge
     # --------------------------------------------------------------------------
 
-    via_row(canvas, filt.mim.left + 2.0, filt.mim.right - 2.0, supply_bus_y,
-            "Metal4", "Metal5", SUPPLY_BUS)
+    area = via_row(canvas, filt.mim.left + 2.0, filt.mim.right - 2.0, supply_bus_y,
+                   "Metal4", "Metal5", SUPPLY_BUS)
+    canvas.vias("VGP filter plate", "VCC", "Metal4", "Metal5", 0.0, area)
     supply = pya.DBox(min(array.supply_x) - SUPPLY_BUS / 2, 0.0,
                       min(array.supply_x) + SUPPLY_BUS / 2, supply_bus_y)
     canvas.rect("Metal4", supply.left, supply.bottom, supply.right, supply.top)
+    canvas.strap("VCC feed", "VCC", "Metal4", VCC_CURRENT, supply)
     canvas.pin("Metal4", pya.DBox(supply.left, 0.0, supply.right, PIN), "VCC")
 
     # --------------------------------------------------------------------------
     # VB1: riser in the top-row gap, top metal 2 over all three bypasses
     # --------------------------------------------------------------------------
-    # The metal 4 riser carries the whole of I1 (2.75 mA), so it is as wide as
-    # the drain bus.
+    # The metal 4 riser carries the whole of I1, as the drain bus does.
 
     vb1_x = (top_a.mim.right + top_b.mim.left) / 2
     vb1_riser_y = top_b.mim.top - 11.0
-    canvas.rect("Metal4", vb1_x - SUPPLY_BUS / 2, drain_bus_y - SUPPLY_BUS / 2,
-                vb1_x + SUPPLY_BUS / 2, vb1_riser_y + 1.0)
-    via(canvas, vb1_x, vb1_riser_y, "Metal4", "TopMetal2", columns=4, rows=4)
+    riser = canvas.rect("Metal4", vb1_x - SUPPLY_BUS / 2, drain_bus_y - SUPPLY_BUS / 2,
+                        vb1_x + SUPPLY_BUS / 2, vb1_riser_y + 1.0)
+    canvas.strap("VB1 riser", "VB1", "Metal4", I1_CURRENT, riser)
+    area = via(canvas, vb1_x, vb1_riser_y, "Metal4", "TopMetal2", columns=4, rows=4).dbbox()
+    canvas.vias("VB1 riser", "VB1", "Metal4", "TopMetal2", I1_CURRENT, area)
 
     spine = pya.DBox(top_a.top_plate.right - 24.0, top_c.top_plate.bottom + 1.0,
                      top_a.top_plate.right - 2.0, height)
     branch = pya.DBox(spine.left, vb1_riser_y - 10.0, top_b.top_plate.right - 2.0, height)
     for box in [spine, branch]:
         canvas.rect("TopMetal2", box.left, box.bottom, box.right, box.top)
+    canvas.strap("VB1 to pin", "VB1", "TopMetal2", I1_CURRENT,
+                 pya.DBox(branch.left, vb1_riser_y, branch.right, height), width=branch.width())
 
     # one TopVia2 array for each plate and box, kept apart where they meet
     branch_only = pya.DBox(spine.right + 0.1, branch.bottom, branch.right, branch.top)
-    for item in [top_a, top_b, top_c]:
+    for name, item in zip(bypass, [top_a, top_b, top_c]):
         for box in [spine, branch_only]:
             overlap = box & item.top_plate
             if not overlap.empty() and overlap.width() > 3.0 and overlap.height() > 3.0:
-                topvia2_array(canvas, overlap)
+                area = topvia2_array(canvas, overlap)
+                canvas.vias(f"{name} plate", "VB1", "TopMetal1", "TopMetal2", 0.0, area)
     canvas.pin("TopMetal2", pya.DBox(spine.left, height - PIN, branch.right, height), "VB1")
 
     # VSS on metal 5 along the same edge
@@ -621,21 +685,32 @@ def draw(canvas, netlist):
     columns = max(1, int(feed_width // 0.45))
 
     i2_y = low.bottom - 0.7
-    canvas.rect("Metal1", low.left, low.bottom - 1.2, low.right, low.top)
-    via(canvas, low.center().x, i2_y, "Metal1", "Metal2", columns=columns)
-    canvas.rect("Metal2", low.left, i2_y - SIGNAL_WIDTH / 2, width, i2_y + SIGNAL_WIDTH / 2)
+    pad = canvas.rect("Metal1", low.left, low.bottom - 1.2, low.right, low.top)
+    canvas.strap("I2 pad", "I2", "Metal1", I2_CURRENT, pad, width=pad.width())
+    area = via(canvas, low.center().x, i2_y, "Metal1", "Metal2", columns=columns).dbbox()
+    canvas.vias("I2 pad", "I2", "Metal1", "Metal2", I2_CURRENT, area)
+    line = canvas.rect("Metal2", low.left, i2_y - SIGNAL_WIDTH / 2, width, i2_y + SIGNAL_WIDTH / 2)
+    canvas.strap("I2", "I2", "Metal2", I2_CURRENT, line)
     canvas.pin("Metal2", pya.DBox(width - PIN, i2_y - SIGNAL_WIDTH / 2, width,
                                   i2_y + SIGNAL_WIDTH / 2), "I2")
 
     vb2_y = high.top + 1.8
-    canvas.rect("Metal1", high.left, high.bottom, high.right, high.top + 2.5)
-    via(canvas, high.center().x, vb2_y, "Metal1", "Metal2", columns=columns)
-    via(canvas, high.center().x, vb2_y, "Metal2", "Metal4", columns=columns)
-    canvas.rect("Metal4", high.left, vb2_y - 0.5, high.right, vb2_y + 2.5)
-    via(canvas, high.center().x, vb2_y + 2.0, "Metal4", "TopMetal2", columns=4, rows=4)
+    pad = canvas.rect("Metal1", high.left, high.bottom, high.right, high.top + 2.5)
+    canvas.strap("VB2 pad", "VB2", "Metal1", I2_CURRENT, pad, width=pad.width())
+    area = via(canvas, high.center().x, vb2_y, "Metal1", "Metal2", columns=columns).dbbox()
+    area += via(canvas, high.center().x, vb2_y, "Metal2", "Metal4", columns=columns).dbbox()
+    canvas.vias("VB2 pad", "VB2", "Metal1", "Metal4", I2_CURRENT, area)
+    riser = canvas.rect("Metal4", high.left, vb2_y - 0.5, high.right, vb2_y + 2.5)
+    canvas.strap("VB2 riser", "VB2", "Metal4", I2_CURRENT, riser, width=riser.width())
+    area = via(canvas, high.center().x, vb2_y + 2.0, "Metal4", "TopMetal2", columns=4,
+               rows=4).dbbox()
+    canvas.vias("VB2 riser", "VB2", "Metal4", "TopMetal2", I2_CURRENT, area)
 
     rail = pya.DBox(column_right - 9.0, feed.top_plate.bottom + 1.0, column_right, height)
     rail += pya.DBox(high.center().x - 1.0, vb2_y + 1.0, column_right, vb2_y + 3.0)
     canvas.rect("TopMetal2", rail.left, rail.bottom, rail.right, rail.top)
-    topvia2_array(canvas, rail & feed.top_plate)
+    canvas.strap("VB2 to pin", "VB2", "TopMetal2", I2_CURRENT,
+                 pya.DBox(column_right - 9.0, vb2_y + 1.0, column_right, height))
+    area = topvia2_array(canvas, rail & feed.top_plate)
+    canvas.vias(f"{feed_cap} plate", "VB2", "TopMetal1", "TopMetal2", 0.0, area)
     canvas.pin("TopMetal2", pya.DBox(rail.left, height - PIN, rail.right, height), "VB2")
