@@ -36,6 +36,7 @@ B3_WIDTH       = 0.5
 B3_OFFSET      = 0.75    # B3 bus north of the gap line, clear of BR2 on it
 BR2_WIDTH      = 0.3
 STUB_WIDTH     = 0.3
+COLLECTOR_STUB = 0.36    # Metal1's density holds from this width up
 VB_WIDTH       = 0.8
 VB_LINK_WIDTH  = 1.4
 LINK_WIDTH     = 0.8
@@ -334,10 +335,10 @@ def draw(canvas, netlist):
                          base[1], u_base)
                 vertical(canvas, RF_METAL, x, *sorted((row.y(u_base), y_b3)), base_pad[0])
             elif kind == "R":
-                strap = row.band(canvas, "Metal1", x - STUB_WIDTH / 2, x + STUB_WIDTH / 2,
-                                 collector[0], u_vb)
+                strap = row.band(canvas, "Metal1", x - COLLECTOR_STUB / 2,
+                                 x + COLLECTOR_STUB / 2, collector[0], u_vb)
                 canvas.strap(f"Qr2 {name} collector", "VB", "Metal1", qr2_unit, strap,
-                             width=STUB_WIDTH)
+                             width=COLLECTOR_STUB)
                 pad = stack(canvas, x, row.y(u_vb), "Metal1", "Metal2", columns=2)
                 canvas.vias(f"Qr2 {name} collector", "VB", "Metal1", "Metal2", qr2_unit, pad)
                 vertical(canvas, "Metal1", x, *sorted((row.y(base[1]), y_br2)), STUB_WIDTH)
