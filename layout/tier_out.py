@@ -51,7 +51,6 @@ TM1_MINIMUM    = 1.64    # TM1.a
 COLLECTOR_LIFT = 0.6     # unit stacks moved off the emitter Metal2
 BASE_LIFT      = 0.5
 VB_SPACE       = 1.5     # MID bus to VB bus, across layers
-M1_SPACE       = 0.18
 M2_SPACE       = 0.24    # M2.e, wide lines
 COLUMN_SPACE   = 0.3     # end column to the VB bus
 VIA_PAD        = 0.31    # half size of a 2 x 2 via_stack pad
