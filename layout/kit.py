@@ -6,6 +6,7 @@
 # Lengths are in um throughout; PCell parameters are passed as strings with
 # their unit ('2u'), because a bare float is read as metres.
 
+import csv
 import math
 import re
 
@@ -72,6 +73,10 @@ CUT_MA = {
     "TopVia2": 10.0,
 }
 
+# Least width at which a line's density applies. The specification gives no
+# rating for a narrower Metal1 line, so such a line may carry no current.
+RATED_WIDTH = {"Metal1": 0.36}
+
 # Cut layer between each metal and the next one up
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
              "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
@@ -108,6 +113,8 @@ def line_limit(metal, width):
         raise CurrentError(f"no current density for {metal}")
     if width <= 0:
         raise CurrentError(f"{metal} line of width {width} um")
+    if width < RATED_WIDTH.get(metal, 0.0) - 1e-9:
+        return 0.0
     return LINE_MA_PER_UM[metal] * width
 
 
@@ -118,6 +125,8 @@ def line_width(metal, current, minimum=0.0):
     if current < 0:
         raise CurrentError(f"negative current {current} mA")
     needed = math.ceil(current / LINE_MA_PER_UM[metal] / GRID - 1e-9) * GRID
+    if current > 0:
+        needed = max(needed, RATED_WIDTH.get(metal, 0.0))
     return max(needed, minimum)
 
 
@@ -198,21 +207,19 @@ class Canvas:
                   "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)}
         return self.device("via_stack", params, x, y)
 
-    def tap_rail(self, x1, x2, y1, y2, tap_length=1.0, step=5.0, tie_current=0.0):
-        """A Metal2 rail on VSS from y1 to y2 over a ptap1 strip, tied down
-        with a Metal1 to Metal2 via every step um. tie_current is what each
-        tie carries besides the substrate's own, if Metal1 straps of the cell
-        land on the tap."""
-        centre = (y1 + y2) / 2
-        self.device("ptap1", {"w": um(snap(x2 - x1)), "l": um(tap_length)}, x1,
-                    centre - tap_length / 2)
-        self.rect("Metal2", x1, y1, x2, y2)
-        count = max(2, int((x2 - x1) / step))
+    def tap_row(self, name, x1, x2, y, piece=1.0, tap_length=1.0, step=5.0):
+        """Short ptap1 pieces from x1 to x2 under a VSS rail at y, each tied up
+        to the Metal2 rail through its own via. The pieces stand apart, so that
+        their Metal1 never forms a second rail beside the Metal2 one and the
+        ties carry only the substrate's current."""
+        count = max(2, int((x2 - x1) / step) + 1)
         for index in range(count):
-            x = x1 + 0.6 + index * (x2 - x1 - 1.2) / (count - 1)
-            self.via(x, centre, "Metal1", "Metal2")
-            self.vias(f"tap tie {x:.1f}", "VSS", "Metal1", "Metal2", tie_current,
-                      pya.DBox(x - 0.5, centre - 0.5, x + 0.5, centre + 0.5))
+            x = snap(x1 + index * (x2 - x1) / (count - 1))
+            self.device("ptap1", {"w": um(piece), "l": um(tap_length)}, x - piece / 2,
+                        y - tap_length / 2)
+            self.via(x, y, "Metal1", "Metal2")
+            self.vias(f"{name} tap {index + 1}", "VSS", "Metal1", "Metal2", 0.0,
+                      pya.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
 
     # --------------------------------------------------------------------------
     # Current-carrying straps and via groups
@@ -235,12 +242,14 @@ class Canvas:
         self.currents.append(("vias", name, net, bottom, top, current, box, None))
 
     def write_currents(self, path):
-        with open(path, "w") as handle:
-            handle.write("kind,name,net,bottom,top,current_ma,x1,y1,x2,y2,width_um\n")
+        with open(path, "w", newline="") as handle:
+            table = csv.writer(handle)
+            table.writerow(["kind", "name", "net", "bottom", "top", "current_ma",
+                            "x1", "y1", "x2", "y2", "width_um"])
             for kind, name, net, bottom, top, current, box, width in self.currents:
-                handle.write(f"{kind},{name},{net},{bottom},{top},{current:.4f},{box.left:.3f},"
-                             f"{box.bottom:.3f},{box.right:.3f},{box.top:.3f},"
-                             f"{'' if width is None else f'{width:.3f}'}\n")
+                table.writerow([kind, name, net, bottom, top, f"{current:.4f}",
+                                f"{box.left:.3f}", f"{box.bottom:.3f}", f"{box.right:.3f}",
+                                f"{box.top:.3f}", "" if width is None else f"{width:.3f}"])
 
     def label(self, layer, x, y, text):
         """A port or net label on a metal's pin datatype, at a point on that metal."""

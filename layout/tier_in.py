@@ -172,20 +172,6 @@ def active_ring(canvas, instance):
     raise RuntimeError("npn13G2 has no Activ ring")
 
 
-def tap_row(canvas, name, x1, x2, y):
-    """Short ptap1 pieces under a VSS rail, each tied up through its own via.
-    The pieces are kept apart so that their Metal1 never forms a second rail
-    beside the Metal2 one, and the ties carry only the substrate's current."""
-    count = max(2, int((x2 - x1) / TAP_STEP) + 1)
-    for index in range(count):
-        x = snap(x1 + index * (x2 - x1) / (count - 1))
-        place(canvas, "ptap1", {"w": kit.um(TAP_PIECE), "l": kit.um(TAP_LENGTH)},
-              x - TAP_PIECE / 2, y - TAP_LENGTH / 2)
-        via(canvas, x, y, "Metal1", "Metal2")
-        canvas.vias(f"{name} tap {index + 1}", "VSS", "Metal1", "Metal2", 0.0,
-                    box(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
-
-
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
@@ -390,8 +376,8 @@ def draw(canvas, netlist):
         canvas.strap(f"VSS rail {names[side]}", "VSS", "Metal2", row_currents[side], rail)
         pin(canvas, "Metal2", xs[0], level(side, rail_low), vss_west, level(side, rail_high),
             "VSS")
-        tap_row(canvas, names[side], xs[0] + TAP_PIECE, xs[-1] - TAP_PIECE,
-                level(side, (rail_low + rail_high) / 2))
+        canvas.tap_row(names[side], xs[0] + TAP_PIECE, xs[-1] - TAP_PIECE,
+                       level(side, (rail_low + rail_high) / 2), TAP_PIECE, TAP_LENGTH, TAP_STEP)
 
     link = rect(canvas, "Metal2", vss_west, level(-1, rail_high), vss_east, level(1, rail_high))
     canvas.strap("VSS link", "VSS", "Metal2", max(row_currents.values()), link,

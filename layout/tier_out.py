@@ -42,6 +42,7 @@ VB_LINK_WIDTH  = 1.4
 LINK_WIDTH     = 0.8
 STRAP_WIDTH    = 1.8     # Metal1 over each dummy, shorting its terminals
 TAP_LENGTH     = 1.0
+TAP_PIECE      = 1.0
 TAP_STEP       = 5.0
 VCAS_WIDTH     = 0.8
 BASE_WIDTH     = 0.5     # Q4 base to RBY
@@ -378,10 +379,11 @@ def draw(canvas, netlist):
 
     for row in rows.values():
         y_rail = row.y(u_rail)
-        canvas.tap_rail(rail_west, rail_east, y_rail - rail_width / 2, y_rail + rail_width / 2,
-                        TAP_LENGTH, TAP_STEP)
+        canvas.tap_row(f"rail {row.name}", rail_west + TAP_PIECE / 2, rail_east - TAP_PIECE / 2,
+                       y_rail, TAP_PIECE, TAP_LENGTH, TAP_STEP)
         rail = pya.DBox(rail_west, grid(y_rail - rail_width / 2), rail_east,
                         grid(y_rail + rail_width / 2))
+        canvas.rect("Metal2", rail.left, rail.bottom, rail.right, rail.top)
         canvas.strap(f"rail {row.name}", "VSS", "Metal2", VSS_CURRENT, rail)
         canvas.pin("Metal2", rail, "VSS")
 
