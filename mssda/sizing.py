@@ -72,7 +72,7 @@ DIVIDER_CURRENT = 0.87e-3
 TAP2_RATIO = 0.735
 
 PMOS_LENGTH_UM = 2.0
-PMOS_GM_ID = 5.0
+PMOS_GM_ID = 4.4
 
 # Pelgrom coefficients of sg13_hv_pmos, from the kit's mismatch library
 # (sigma of Vth 4.5 mV um, of the mobility factor 0.4 % um).
