@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .subckt mssda RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 route=0.1n
++ return1=0.45p return2=3.7p
 
 * ------------------------------------------------------------------------------
 * Supply feed and decoupling
@@ -47,7 +48,11 @@ XLIN1   RFIN    IN1     mssda_ind   ind=0.209n
 XLIN2   IN1     TRM1    mssda_ind   ind=0.179n
 XRTIN   TRM1    VB1     VSS         rppd w=4u l=1.27u b=0
 
-XTIER1  IN1     OUT1C   VCAS1   VB1R    VSS     mssda_tier_in
+XTIER1  IN1     OUT1C   VCAS1   VB1R    VSS1    mssda_tier_in
+
+* Emitter return drawn in the cell, from the Q1 emitters to the VSS pins along
+* both rails (design notes 8.3). The macro's own VSS mesh is not drawn yet.
+LRET1   VSS1    VSS     {return1}
 
 * Series peaking, parts the Q2 collector from the line node. The 120 ohm
 * damps Lcc, which otherwise turns the input negative near 50 GHz through the
@@ -69,7 +74,11 @@ XLMB    OUT1    MIDB    mssda_ind   ind=0.155n
 XRINTB  MIDB    VCCL    VSS         rppd w=4u l=1.242u b=0
 XRSB    MIDB    VCCL    VSS         rsil w=1u l=78.88u b=0
 
-XTIER2  OUT1    OUT2    VCAS2   VB2     VSS     mssda_tier_out
+XTIER2  OUT1    OUT2    VCAS2   VB2     VSS2    mssda_tier_out
+
+* Emitter return drawn in the cell, from the Q3 emitters through the end
+* columns to the VSS pins along both rails (design notes 8.3)
+LRET2   VSS2    VSS     {return2}
 
 * ------------------------------------------------------------------------------
 * Output line
