@@ -40,8 +40,9 @@ CENTRE_CODE = 12
 CODES_SHOWN = (0, 4, 12, 20, 31)
 
 # Line elements and the coupling capacitor
-LIN1 = 0.209e-9
-LIN2 = 0.179e-9
+LIN1 = 0.28e-9
+LIN2 = 0.24e-9
+CIN = 35e-15
 LM_HALF = 0.155e-9
 LCC = 0.31e-9
 RCC = 120.0
@@ -327,6 +328,8 @@ def print_lines(npn):
     rows.append(["collector OUT1C", f"{collector_c * 1e15:.0f}", f"{LCC * 1e9:.2f}", f"{RCC:.0f} across",
                  f"{f0 / 1e9:.0f}", f"{RCC / (2 * math.pi * f0 * LCC):.2f}"])
     table(["node", "C fF", "L nH", "R ohm", "f0 GHz", "Q"], rows)
+    print(f"Cin {CIN * 1e15:.0f} fF at RFIN makes the port end a half-pi section; with Lin1 it resonates "
+          f"at {1 / (2 * math.pi * math.sqrt(LIN1 * CIN)) / 1e9:.0f} GHz.")
     print(f"Gm1 {gm1 * 1e3:.1f} mS over the {middle_c * 1e15 + collector_c * 1e15:.0f} fF of OUT1 and OUT1C is "
           f"{gm1 / (middle_c + collector_c):.3g} S/F, and Gm1 Rint/2 = {gm1 * RINT / 2:.2f}.")
     print("f0 = 1/(2 pi sqrt(L C)) and Q = sqrt(L/C)/R, with the two branches of each node in parallel.")

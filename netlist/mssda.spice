@@ -41,11 +41,13 @@ LRVC2   VCAS2R  VCAS2   {route}
 * ------------------------------------------------------------------------------
 * Input line
 * ------------------------------------------------------------------------------
-* Rtin 100 ohm, set by S11 at 1 GHz. Lin1 and Lin2 hold S11 at 32 GHz with
-* about 100 fF at IN1 (mssda.sizing, design notes 1.3).
+* Rtin 100 ohm, set by S11 at 1 GHz. The port end is a half-pi section with
+* Cin (placed at the end of this file), which holds S11 at 32 GHz with about
+* 108 fF at IN1. Lin2 above Lin1's share lifts the node at the band edge and
+* keeps the termination's noise off it (design notes 8.4).
 
-XLIN1   RFIN    IN1     mssda_ind   ind=0.209n
-XLIN2   IN1     TRM1    mssda_ind   ind=0.179n
+XLIN1   RFIN    IN1     mssda_ind   ind=0.28n
+XLIN2   IN1     TRM1    mssda_ind   ind=0.24n
 XRTIN   TRM1    VB1     VSS         rppd w=4u l=1.27u b=0
 
 XTIER1  IN1     OUT1C   VCAS1   VB1R    VSS1    mssda_tier_in
@@ -102,5 +104,13 @@ CWOUT1C OUT1C   VSS     4f
 CWOUT2  OUT2    VSS     8f
 CWRFI   RFIN    VSS     5f
 CWRFO   RFOUT   VSS     5f
+
+* ------------------------------------------------------------------------------
+* Input shunt capacitor
+* ------------------------------------------------------------------------------
+* Cin 35 fF, bottom plate on VSS, beside Lin1. It stands last, so that the
+* devices above keep their order of mismatch draws.
+
+XCIN    RFIN    VSS                 cap_cmim w=4.83u l=4.83u
 
 .ends mssda
