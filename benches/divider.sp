@@ -33,7 +33,11 @@ BCE2   e2     0      I = 1.37m*(temper + 273.15)/300.15 * max(0, min(1, v(e2)/0.
 * ------------------------------------------------------------------------------
 
 .option method=gear
+* signoff runs this deck as it stands, so the deck itself turns off ngspice's
+* transient operating point. A point that gmin and source stepping cannot
+* find then stops the run instead of passing a pseudo-transient end state.
 .control
+optran 1 1 1 0 10u 0
 tran 20n 30u 0 20n uic
 let idiv_ma = i(vmdiv)*1e3
 meas tran vcas1_v avg v(vcas1) from=29u to=30u

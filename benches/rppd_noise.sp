@@ -11,7 +11,11 @@ XRKIT   kit     0       0       rppd w=4u l=1.27u b=0
 Videal  ideal   0       dc 0 ac 1 portnum 2 z0 50
 Rideal  ideal   0       100
 
+* signoff runs this deck as it stands, so the deck itself turns off ngspice's
+* transient operating point. A point that gmin and source stepping cannot
+* find then stops the run instead of passing a pseudo-transient end state.
 .control
+optran 1 1 1 0 10u 0
 ac lin 1 10e9 10e9
 let rkit = real(50*v(kit)/(1 - v(kit)))
 let expected = sqrt(4*1.380649e-23*300.15*rkit)*50/(rkit + 50)*1e9

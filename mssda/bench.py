@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from mssda import measure, post, trim
-from mssda.simulate import SimulationError, Workspace, provenance, read_columns
+from mssda.simulate import SWEEP, SimulationError, Workspace, provenance, read_columns
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 2.5
@@ -54,6 +54,12 @@ def print_figure(name, value):
 # Commands
 # ------------------------------------------------------------------------------
 
+def note(workspace, code, temp, vdd):
+    print(f"note: {provenance(workspace.netlist.read_text())}; trimmed at {TRIM_TEMP:g} C "
+          f"and {TRIM_VDD:g} V to code {code}, measured at {temp:g} C and {vdd:g} V, "
+          f"{workspace.summary()}")
+
+
 def amp(workspace):
     temp, vdd = corner_conditions()
     result = Trimmer(workspace).run()
@@ -66,12 +72,23 @@ def amp(workspace):
     time, output = read_columns(tone)
     figures["tone_gain_db"] = measure.tone_gain_db(time, output, TONE_EMF, 10e9)
 
-    print(f"note: {provenance(workspace.netlist.read_text())}; trimmed at {TRIM_TEMP:g} C "
-          f"and {TRIM_VDD:g} V to code {result.code}, measured at {temp:g} C and {vdd:g} V, "
-          f"{workspace.count} ngspice runs")
+    note(workspace, result.code, temp, vdd)
     print_figure("code", result.code)
     for name in ("tone_gain_db", "s21_10g_db", "s21_mean_db", "s21_dev_db", "s11_max_db",
                  "s22_max_db", "nf_avg_db", "gd_var_ps"):
+        print_figure(name, figures[name])
+
+
+def small(workspace):
+    temp, vdd = corner_conditions()
+    result = Trimmer(workspace).run()
+    s2p = workspace.sparameters("measure", result.code, temp, vdd, *SWEEP)
+    figures = measure.small_signal(*measure.read_s2p(s2p))
+
+    note(workspace, result.code, temp, vdd)
+    print_figure("code", result.code)
+    for name in ("s21_10g_db", "s21_mean_db", "s21_dev_db", "s11_max_db", "s22_max_db",
+                 "gd_var_ps"):
         print_figure(name, figures[name])
 
 
@@ -88,7 +105,7 @@ def trim_bench(workspace):
     print(f"note: {provenance(workspace.netlist.read_text())}; trimmed at {TRIM_TEMP:g} C "
           f"and {TRIM_VDD:g} V to code {result.code} "
           f"({'pass' if result.passed else 'failed part'}), held at "
-          f"{temp:g} C and {vdd:g} V, {workspace.count} ngspice runs")
+          f"{temp:g} C and {vdd:g} V, {workspace.summary()}")
     print_figure("code", result.code)
     print_figure("err_db", abs(result.error_db))
     print_figure("held_err_db", abs(held - trim.TARGET_DB))
@@ -99,7 +116,8 @@ def plain(workspace, template, post_bench=None):
     deck = workspace.plain(Path(template))
     log = workspace.run(deck, [])
     print(f"note: {provenance(workspace.netlist.read_text())}; "
-          f"{workspace.dropped} instances with every pin on one net left out")
+          f"{workspace.dropped} instances with every pin on one net left out, "
+          f"{workspace.summary()}")
     print(log.read_text(), end="")
     if post_bench:
         post.BENCHES[post_bench](workspace.folder)
@@ -107,7 +125,7 @@ def plain(workspace, template, post_bench=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="M-SSDA bench commands")
-    parser.add_argument("bench", choices=["amp", "trim", "deck"])
+    parser.add_argument("bench", choices=["amp", "small", "trim", "deck"])
     parser.add_argument("template", nargs="?", help="deck with {units ...} probes, for deck")
     parser.add_argument("--post", choices=sorted(post.BENCHES), help="figures from the deck's data")
     args = parser.parse_args(argv)
@@ -118,7 +136,7 @@ def main(argv=None):
                 raise SimulationError("deck needs a template")
             plain(workspace, args.template, args.post)
         else:
-            {"amp": amp, "trim": trim_bench}[args.bench](workspace)
+            {"amp": amp, "small": small, "trim": trim_bench}[args.bench](workspace)
     except (SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

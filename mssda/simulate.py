@@ -11,11 +11,35 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+AMPLIFIER = ROOT / "benches/amp.sp"
+SWEEP = (1e9, 40e9, 391)
+
+# ngspice's own words when an operating point falls back (cktop.c, optran.c)
+# or a device's limiting function is handed a NaN
+FALLBACK = (
+    "Dynamic gmin stepping failed",
+    "True gmin stepping failed",
+    "spice3 gmin stepping failed",
+    "gmin step failed",
+    "source stepping failed",
+    "Transient op started",
+    "Transient op finished successfully",
+    "Transient op failed",
+    "received NaN",
+)
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|"
-    r"could not find|unknown subckt|no such vector|non-existent node",
+    r"could not find|unknown subckt|no such vector|non-existent node|"
+    + "|".join(re.escape(message) for message in FALLBACK),
     re.IGNORECASE | re.MULTILINE,
 )
+GMIN_STEPPING = re.compile(r"Starting (?:\w+ )?gmin stepping", re.IGNORECASE)
+SOURCE_STEPPING = re.compile(r"Starting source stepping", re.IGNORECASE)
+
+# A step size of 0 turns off the transient fallback that ngspice 45 takes when
+# gmin and source stepping fail, so that such a run stops with an error rather
+# than handing on a pseudo-transient end state as its operating point.
+OPTRAN = "optran 1 1 1 0 10u 0"
 
 
 class SimulationError(RuntimeError):
@@ -36,6 +60,8 @@ class Workspace:
         self.header = self._process_lines(Path(header))
         self.corner_header = Path(header).read_text()
         self.count = 0
+        self.gmin = 0
+        self.source = 0
         self._write_spiceinit()
 
     @classmethod
@@ -68,31 +94,62 @@ class Workspace:
             if not (kit / name).is_file():
                 raise SimulationError(f"kit OSDI model {kit / name} is missing")
             lines.append(f"osdi {kit / name}")
+        lines.append(OPTRAN)
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     # --------------------------------------------------------------------------
     # Decks
     # --------------------------------------------------------------------------
 
-    def deck(self, name, control, code, temp, vdd, tone=0.0, ramp=0.0):
-        includes = [self.netlist, ROOT / "netlist/mssda.spice"]
-        if "mssda_inductor" not in self.header:
-            includes.insert(0, ROOT / "models/mssda_inductor.spice")
-        text = [
-            f"mssda {name}",
-            self.header,
-            f".temp {temp:g}",
-            f".param vdd={vdd:g}",
-            *[f".include {path}" for path in includes],
-            f".param code={int(code)} tone={tone:g} ramp={ramp:g} reference=1",
-            f".include {ROOT / 'benches/testbench.spice'}",
-            *thermal_starts([self.netlist.read_text(), *[path.read_text() for path in
-                             (ROOT / "netlist/mssda.spice", ROOT / "benches/testbench.spice")]]),
-            ".control",
-            control.strip(),
-            ".endc",
-            ".end",
-        ]
+    def bench(self, template, name, temp, vdd, parameters, variables):
+        """A bench deck written from a plain deck, under the header's process lines.
+
+        The deck's .temp and .param vdd take the given conditions, each named
+        .param its value, and each named control variable (set NAME = VALUE)
+        its value, or it is left unset for None. Every given name must be in
+        the deck. An include of cells.spice becomes the sign-off netlist, an
+        include that the header already makes is dropped, and every npn13G2
+        gets its thermal start ahead of the control section.
+        """
+        template = Path(template)
+        lines = template.read_text().splitlines()
+        values = {"vdd": vdd, **parameters}
+        missing = {*values, *variables}
+        text = [lines[0], self.header]
+        sources = []
+        control = False
+        for line in lines[1:]:
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".control":
+                text += thermal_starts(sources)
+                control = True
+            elif keyword == ".temp":
+                line = f".temp {temp:g}"
+            elif keyword == ".param":
+                line = assigned(line, values, missing)
+            elif keyword == ".include":
+                path = Path(words[1])
+                if path.name == "cells.spice":
+                    path = self.netlist
+                elif path.name in self.header:
+                    continue
+                path = path if path.is_absolute() else ROOT / path
+                if not path.is_file():
+                    raise SimulationError(f"{template.name} includes {path}, which is missing")
+                sources.append(path.read_text())
+                line = f".include {path}"
+            elif control and keyword == "set":
+                found = re.match(r"\s*set\s+(\w+)\s*=", line, re.IGNORECASE)
+                if found and found.group(1) in variables:
+                    variable = found.group(1)
+                    missing.discard(variable)
+                    if variables[variable] is None:
+                        continue
+                    line = f"set {variable} = {variables[variable]}"
+            text.append(line)
+        if missing:
+            raise SimulationError(f"{template.name} sets no {', '.join(sorted(missing))}")
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(text) + "\n")
         return path
@@ -144,45 +201,73 @@ class Workspace:
         log.write_text(result.stdout + result.stderr)
         self.count += 1
         text = log.read_text()
-        found = FAILURE.search(text)
-        if result.returncode != 0 or found:
-            reason = found.group(0) if found else f"exit {result.returncode}"
-            raise SimulationError(f"{deck.name}: {reason}; see {log}")
+        gmin, source = steppings(text)
+        self.gmin += gmin
+        self.source += source
+        reason = scan(text)
+        if result.returncode != 0 or reason:
+            raise SimulationError(f"{deck.name}: {reason or f'exit {result.returncode}'}; see {log}")
         for output in outputs:
             if not (self.folder / output).is_file():
                 raise SimulationError(f"{deck.name} wrote no {output}; see {log}")
         return log
 
+    def summary(self):
+        return (f"{self.count} ngspice runs with {self.gmin} gmin and {self.source} "
+                f"source steppings")
+
     # --------------------------------------------------------------------------
     # Analyses
     # --------------------------------------------------------------------------
 
+    def amplifier(self, name, code, temp, vdd, sweep, tone_emf=None):
+        """S-parameters of the amplifier bench at one code, and with a tone EMF
+        also its noise run (2 to 30 GHz) and 10 GHz tone transient."""
+        start, stop, points = sweep
+        outputs = {"sweep_out": f"{name}.s2p", "noise_out": None, "tone_out": None}
+        if tone_emf is not None:
+            outputs.update(noise_out=f"{name}.noise", tone_out=f"{name}.tone")
+        variables = {**outputs, "sweep_points": int(points), "sweep_start": f"{start:g}",
+                     "sweep_stop": f"{stop:g}"}
+        parameters = {"code": int(code), "tone": tone_emf or 0.0}
+        deck = self.bench(AMPLIFIER, name, temp, vdd, parameters, variables)
+        written = [output for output in outputs.values() if output]
+        self.run(deck, written)
+        return [self.folder / output for output in written]
+
     def sparameters(self, name, code, temp, vdd, start, stop, points):
-        output = f"{name}.s2p"
-        control = f"""
-sp lin {points} {start:g} {stop:g} 0
-let Rbase = 50
-wrs2p {output}
-"""
-        self.run(self.deck(name, control, code, temp, vdd), [output])
-        return self.folder / output
+        return self.amplifier(name, code, temp, vdd, (start, stop, points))[0]
 
     def full(self, name, code, temp, vdd, tone_emf):
-        """S-parameters 1 to 40 GHz, .noise 2 to 30 GHz and a 10 GHz tone."""
-        control = f"""
-sp lin 391 1e9 40e9 0
-let Rbase = 50
-wrs2p {name}.s2p
-noise v(port2) Vport1 lin 57 2e9 30e9
-setplot noise1
-wrdata {name}.noise inoise_spectrum
-tran 0.5p 3n
-linearize v(port2)
-wrdata {name}.tone v(port2)
-"""
-        outputs = [f"{name}.s2p", f"{name}.noise", f"{name}.tone"]
-        self.run(self.deck(name, control, code, temp, vdd, tone=tone_emf), outputs)
-        return [self.folder / output for output in outputs]
+        return self.amplifier(name, code, temp, vdd, SWEEP, tone_emf)
+
+
+def scan(text):
+    """The line of an ngspice log that voids its run, or None for a clean log."""
+    found = FAILURE.search(text)
+    if not found:
+        return None
+    start = text.rfind("\n", 0, found.start()) + 1
+    end = text.find("\n", found.end())
+    return text[start:end if end >= 0 else len(text)].strip()
+
+
+def steppings(text):
+    """Counts of gmin and of source stepping in an ngspice log."""
+    return len(GMIN_STEPPING.findall(text)), len(SOURCE_STEPPING.findall(text))
+
+
+def assigned(line, values, missing):
+    """A .param line with the given values in place of its own."""
+    def value(found):
+        name = found.group(1)
+        if name.lower() not in values:
+            return found.group(0)
+        missing.discard(name.lower())
+        number = values[name.lower()]
+        return f"{name}={number if isinstance(number, int) else format(number, 'g')}"
+
+    return re.sub(r"(\w+)\s*=\s*(\S+)", value, line)
 
 
 def model_index(words):
