@@ -153,7 +153,8 @@ def noise_shares(values, source_ohm=50.0):
 
     ngspice lists every device's output noise density with one entry a
     source under it, so a device total is an entry that others extend.
-    Multi-emitter instances (XQ1A to XQ1H) are summed under one name.
+    Lettered units of one device, such as the nine Q1 units XQ1A to XQ1I,
+    are summed under one name.
     """
     if "inoise_spectrum" not in values:
         raise measure.MeasureError("listing has no inoise_spectrum")
