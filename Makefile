@@ -80,5 +80,24 @@ crossings: tables
 	    -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log; \
 	status=$$?; cat build/crossings/spec/table.md; exit $$status
 
+# ------------------------------------------------------------------------------
+# Resistance record, run by hand outside CI
+# ------------------------------------------------------------------------------
+# The drawn core with its wire resistance extracted, at slow_hot: amp on the
+# nominal part and small on 20 mismatch samples. As for the crossings, the
+# printout and the table are kept beside the run folder.
+
+.PHONY: resistance
+
+resistance: SHELL := /bin/bash
+resistance: .SHELLFLAGS := -o pipefail -c
+resistance: tables layout
+	mkdir -p build
+	signoff sim benches/resistance.toml amp small --corner slow_hot \
+	    -j $(JOBS) --out build/resistance 2>&1 | tee build/resistance.log; \
+	status=$$?; cp build/resistance/spec/table.md build/resistance.md && \
+	cp build/resistance/spec/values.csv build/resistance.csv && cat build/resistance.md || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build
