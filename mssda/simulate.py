@@ -36,9 +36,11 @@ FAILURE = re.compile(
 GMIN_STEPPING = re.compile(r"Starting (?:\w+ )?gmin stepping", re.IGNORECASE)
 SOURCE_STEPPING = re.compile(r"Starting source stepping", re.IGNORECASE)
 
-# A step size of 0 turns off the transient fallback that ngspice 45 takes when
-# gmin and source stepping fail, so that such a run stops with an error rather
-# than handing on a pseudo-transient end state as its operating point.
+# The first three fields keep ngspice's first Newton attempt, gmin stepping and
+# source stepping. The step size of 0 turns off the transient fallback that
+# ngspice 45 takes when both steppings fail, so that such a run stops with an
+# error instead of handing on a pseudo-transient end state as its operating
+# point.
 OPTRAN = "optran 1 1 1 0 10u 0"
 
 
