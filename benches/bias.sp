@@ -67,6 +67,27 @@ VC2    c2     0      {vdd}
 XTOUT  vcc    c2     vcas2  vb2    0       mssda_tier_out
 
 * ------------------------------------------------------------------------------
+* Operating-point start
+* ------------------------------------------------------------------------------
+* The AC probe of VB1 below solves an operating point at full supply, where the
+* trim sources, which have no DC value, stand at code 0. Left to ngspice's own
+* start it went through gmin stepping, with a NaN from the npn13G2 thermal
+* model at slow_hot, so it starts near its solution as in the dac bench, with
+* every unit drain low. Under uic a nodeset is taken as an initial condition,
+* so the start is scaled by start, which stays 0 through the unpowered
+* transient and is set to 1 before the probe.
+
+.param start = 0
+.nodeset v(iref)={start*(vdd - 1.1)} v(vgp)={start*(vdd - 1.1)} v(vb1)={start*0.86}
++        v(vb2)={start*0.79} v(i2)={start*0.8} v(b1)={start*0.86}
+.nodeset v(xtin.br1)={start*0.86} v(xtin.mid)={start*1.06} v(xtout.br2)={start*0.78}
++        v(xtout.b3)={start*0.78} v(xtout.mid)={start*1.23}
+.nodeset v(xdiv.vd)={start*0.87} v(xdiv.vm)={start*0.85} v(xdiv.vq)={start*0.94}
++        v(xdiv.vx)={start*1.79} v(vcas1)={start*1.91} v(vcas2)={start*2.07}
+.nodeset v(xdac.d4)={start*0.02} v(xdac.d3)={start*0.02} v(xdac.d2)={start*0.02}
++        v(xdac.d1)={start*0.02} v(xdac.d0)={start*0.02}
+
+* ------------------------------------------------------------------------------
 * Settled reading
 * ------------------------------------------------------------------------------
 * The npn13G2 thermal time constant is about 5 us, so the reading is taken
@@ -94,6 +115,8 @@ meas tran viref_v avg v(iref) from=29u to=30u
 meas tran icc_ma  avg icc_ma  from=29u to=30u
 
 * VB1 impedance at 1 GHz, from the operating point at full supply
+alterparam start = 1
+reset
 op
 ac lin 1 1e9 1e9
 let zvb1_ohm = mag(v(vb1))
