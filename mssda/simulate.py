@@ -115,7 +115,7 @@ class Workspace:
         """
         template = Path(template)
         lines = template.read_text().splitlines()
-        values = {"vdd": vdd, **parameters}
+        values = {name.lower(): value for name, value in {"vdd": vdd, **parameters}.items()}
         missing = {*values, *variables}
         text = [lines[0], self.header]
         sources = []
