@@ -123,6 +123,11 @@ while case < 3
     echo "case $&case Vcb: Q1 $&cb1 Q2 $&cb2 Q3 $&cb3 Q4 $&cb4"
     echo "case $&case mA an emitter: Q1 $&ie1 Q2 $&ie2 Q3 $&ie3 Q4 $&ie4 Qr1 $&ier1 Qr2 $&ier2 QD $&ied QM $&iem QC $&iec"
 
+    * Tier returns, which size the drawn VSS straps
+    let return1 = 1000 * i(l.xdut.lret1)[last]
+    let return2 = 1000 * i(l.xdut.lret2)[last]
+    echo "case $&case mA from the VSS pins: tier 1 $&return1 tier 2 $&return2"
+
     * Extremes over both biased cases
     let least_vcb = min(min(cb1, cb2), min(cb3, cb4))
     let least_vbe = min(min(min(be1, be2), min(be3, be4)), min(min(ber1, ber2), min(min(bed, bem), bec)))

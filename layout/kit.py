@@ -86,9 +86,10 @@ CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Vi
 HOT = (85.0 + 273.15) / (27.0 + 273.15)
 
 # Pin currents of the core cells in mA at 85 C and 2.625 V, at the fast corner
-# and code 31, where they are largest: the settled operating point of the
-# macro with the extracted core (vce bench, fast, 2.625 V). Ic1 is what the
-# tier-1 return carries beside I1 and the 0.1 mA bleed.
+# and code 31, where they are largest, with the extracted core: the tier
+# returns from the vce bench's note, I1, I2 and the bias supply from the bias
+# and tier_out benches. Ic1 is what the tier-1 return carries beside I1 and the
+# 0.1 mA bleed.
 CURRENTS = {
     "tier_in_vss":  11.04,
     "tier_in_vb":   3.27,
