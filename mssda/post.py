@@ -15,6 +15,7 @@ from mssda.simulate import provenance
 CODES = range(32)
 ROUTES = ("1e-15", "0.05e-9", "0.1e-9", "0.15e-9", "0.2e-9")
 ROUTE_CODES = (0, 12, 31)
+RETURNS = ("0.01e-12", "5e-12", "10e-12", "15e-12", "20e-12")
 
 
 def source(folder):
@@ -72,6 +73,20 @@ def route_sweep(folder):
         print(f"note: {source(folder)}; route {henry * 1e9:.2f} nH: least K {worst_k[0]:.4g} at code "
               f"{worst_k[1]}, {worst_k[2] / 1e9:.3g} GHz; largest |Delta| {worst_delta[0]:.3g}")
         print(f"k_min_route{henry * 1e12:.0f}p = {worst_k[0]:.6g}")
+
+
+def return_sweep(folder):
+    for value in RETURNS:
+        freq, s = measure.read_s2p(folder / f"return{value}.s2p")
+        figures = measure.small_signal(freq, s)
+        henry = float(value)
+        print(f"note: {source(folder)}; tier-1 return {henry * 1e12:.0f} pH: "
+              f"S11 {figures['s11_max_db']:.2f} dB, mean S21 {figures['s21_mean_db']:.2f} dB, "
+              f"flatness {figures['s21_dev_db']:.2f} dB")
+        tag = f"{henry * 1e12:.0f}p"
+        print(f"s11_max_db_return{tag} = {figures['s11_max_db']:.6g}")
+        print(f"s21_mean_db_return{tag} = {figures['s21_mean_db']:.6g}")
+        print(f"s21_dev_db_return{tag} = {figures['s21_dev_db']:.6g}")
 
 
 # ------------------------------------------------------------------------------
@@ -194,7 +209,8 @@ def noise(folder, rows=12):
     print(f"f_10g = {factor:.6g}")
 
 
-BENCHES = {"stab": stability, "route": route_sweep, "power": power, "noise": noise}
+BENCHES = {"stab": stability, "route": route_sweep, "returns": return_sweep, "power": power,
+           "noise": noise}
 
 
 def main(argv=None):
