@@ -135,3 +135,42 @@ def test_listing_without_devices_fails(tmp_path):
     (tmp_path / "noise_listing.txt").write_text("inoise_spectrum = 1e-9\n")
     with pytest.raises(measure.MeasureError):
         post.noise_shares(post.read_listing(tmp_path / "noise_listing.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Return sweep
+# ------------------------------------------------------------------------------
+
+def write_flat(folder, name, gain, reflection):
+    import skrf
+
+    freq = np.linspace(1e9, 32e9, 32)
+    s = np.zeros((freq.size, 2, 2), complex)
+    s[:, 1, 0] = gain * np.exp(-2j * np.pi * freq * 20e-12)
+    s[:, 0, 1] = 1e-3
+    s[:, 0, 0] = s[:, 1, 1] = reflection
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+    network.write_touchstone(str(folder / name))
+
+
+@pytest.mark.parametrize("order", [(4.0, 2.0), (2.0, 4.0)])
+def test_return_sweep_known_answers(tmp_path, capsys, monkeypatch, order):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CELLS))
+    for index, value in enumerate(post.RETURNS):
+        gain = order[0] if index == 0 else order[1]
+        write_flat(tmp_path, f"return{value}.s2p", gain, 0.1 * (index + 1))
+    post.return_sweep(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line and not line.startswith("note"))
+    assert float(printed["s21_mean_db_return0p"]) == pytest.approx(20 * math.log10(order[0]), abs=1e-6)
+    assert float(printed["s21_mean_db_return20p"]) == pytest.approx(20 * math.log10(order[1]), abs=1e-6)
+    assert float(printed["s11_max_db_return0p"]) == pytest.approx(-20.0, abs=1e-6)
+    assert float(printed["s11_max_db_return20p"]) == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+    assert float(printed["s21_dev_db_return10p"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_return_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CELLS))
+    write_flat(tmp_path, f"return{post.RETURNS[0]}.s2p", 4.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        post.return_sweep(tmp_path)
