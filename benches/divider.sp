@@ -18,8 +18,9 @@ XDIV   vcas1 vcas2 vccd 0  mssda_divider
 * Cascode loads
 * ------------------------------------------------------------------------------
 * Each tap drives the base of its cascode device, whose emitter current is
-* drawn by a PTAT sink standing for the common-emitter stage (6.4 mA for
-* tier 1, 1.37 mA at code 31 for tier 2). Tier 1 has Rint/2 in its collector.
+* drawn by a PTAT sink standing for the common-emitter stage (IC1 of
+* mssda.sizing for tier 1, Ic2 at code 31 for tier 2). Tier 1 has Rint/2 in
+* its collector.
 
 XRL1   vcc    c1     0      rppd w=4u l=0.362u b=0
 XQ2    c1     vcas1  e1  0  npn13G2 Nx=10

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Q1, common emitter
 * ------------------------------------------------------------------------------
-* 6.4 mA from Qr1 (9 to 4), 0.71 mA an emitter (mssda.sizing). Nine emitters
+* Ic1 comes from Qr1 at 9 to 4 (mssda.sizing). Nine emitters
 * hold the noise figure with one fewer than Q3. Each emitter is its own
 * instance so that the kit's area draw averages against Qr1, whose four
 * emitters stand interleaved in Q1's row, in the same orientation.
