@@ -28,8 +28,8 @@ RREF   iref   0      1meg
 * ------------------------------------------------------------------------------
 
 VT4    t4s    0      0
-VT3    t3s    0      pwl(0 0 1u {vdd})
-VT2    t2s    0      pwl(0 0 1u {vdd})
+VT3    t3s    0      dc {vdd} pwl(0 0 1u {vdd})
+VT2    t2s    0      dc {vdd} pwl(0 0 1u {vdd})
 VT1    t1s    0      0
 VT0    t0s    0      0
 RT4    t4s    trim4  1k
@@ -69,22 +69,22 @@ XTOUT  vcc    c2     vcas2  vb2    0       mssda_tier_out
 * ------------------------------------------------------------------------------
 * Operating-point start
 * ------------------------------------------------------------------------------
-* The AC probe of VB1 below solves an operating point at full supply, where the
-* trim sources, which have no DC value, stand at code 0. Left to ngspice's own
-* start it went through gmin stepping, with a NaN from the npn13G2 thermal
-* model at slow_hot, so it starts near its solution as in the dac bench, with
-* every unit drain low. Under uic a nodeset is taken as an initial condition,
-* so the start is scaled by start, which stays 0 through the unpowered
-* transient and is set to 1 before the probe.
+* The AC probe of VB1 below solves an operating point at full supply and code
+* 12. Left to ngspice's own start it went through gmin stepping, with a NaN
+* from the npn13G2 thermal model at slow_hot, so it starts near its solution
+* as in the dac bench, with the drains of bits 3 and 2 high. Under uic a
+* nodeset is taken as an initial condition, so the start is scaled by start,
+* which stays 0 through the unpowered transient and is set to 1 before the
+* probe.
 
 .param start = 0
 .nodeset v(iref)={start*(vdd - 1.1)} v(vgp)={start*(vdd - 1.1)} v(vb1)={start*0.86}
-+        v(vb2)={start*0.79} v(i2)={start*0.8} v(b1)={start*0.86}
++        v(vb2)={start*0.79} v(i2)={start*0.86} v(b1)={start*0.86}
 .nodeset v(xtin.br1)={start*0.86} v(xtin.mid)={start*1.06} v(xtout.br2)={start*0.78}
 +        v(xtout.b3)={start*0.78} v(xtout.mid)={start*1.23}
 .nodeset v(xdiv.vd)={start*0.87} v(xdiv.vm)={start*0.85} v(xdiv.vq)={start*0.94}
 +        v(xdiv.vx)={start*1.79} v(vcas1)={start*1.91} v(vcas2)={start*2.07}
-.nodeset v(xdac.d4)={start*0.02} v(xdac.d3)={start*0.02} v(xdac.d2)={start*0.02}
+.nodeset v(xdac.d4)={start*0.02} v(xdac.d3)={start*0.87} v(xdac.d2)={start*0.87}
 +        v(xdac.d1)={start*0.02} v(xdac.d0)={start*0.02}
 
 * ------------------------------------------------------------------------------

@@ -480,3 +480,241 @@ following table.
        of the DAC with four units is caught by dac_monotonic. The fault
        that moves a figure of the model comes with the model.
      - Faults of signoff/core.toml and signoff/mssda.toml
+
+7. Pre-release review of the drawn core
+=======================================
+
+The landed project, with every row judged on the capacitance-only extraction
+of the drawn core, was read by three reviewers: one on the layout, tracing
+the GDS, one on the benches and netlists against the specification, and one
+on style. Their runs outside the project added a second mismatch draw at
+slow_hot, one run with wire resistance extracted and the crossings on the
+extraction. Each finding, its fix and the test or run that covers it are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ngspice falls back to a transient operating point when gmin and
+       source stepping fail, and the bench's log scan stopped on neither the
+       fallback, failed stepping nor "received NaN", so a row could read a
+       pseudo-transient end state.
+     - Every row
+     - The scan stops on each stepping failure, the fallback and NaN, with
+       the texts of ngspice's own source. The fallback is switched off with
+       optran in every command bench and plain deck, and each bench's note
+       counts its gmin and source steppings. The bias bench's VB1 probe,
+       which stepped at slow and stopped on NaN at slow_hot, got a start
+       (design notes 8.1).
+     - Unit tests with a case log for each message; the CI run, in which
+       no log steps or falls back
+   * - P2
+     - The output tier's north VSS rail and row A (up to 1.64 mA at 85 C)
+       reached the cell's only VSS pin through one Via2, one Via3 and one
+       Via4, four times their rating, with about 54 ohm of hidden common
+       emitter resistance.
+     - Electromigration, every row
+     - The rails are joined by Metal2 columns at both row ends and each is
+       a VSS pin along its length. Every strap and via group is sized from
+       its current at 85 C and 2.625 V with the kit's limits held once in
+       layout/kit.py.
+     - ``make density``, which counts the cuts of every recorded group on
+       the drawing and fails on an unrecorded one; the table of design
+       notes 8.2
+   * - P3
+     - The tiers' emitter returns were neither drawn to stand alone nor
+       estimated, and 20 pH of common return fails flatness at slow_hot.
+     - Flatness at slow_hot
+     - Each tier cell stands alone with a VSS pin along each rail. The
+       in-cell returns, 0.45 pH for tier 1 and 3.7 pH for tier 2, are
+       estimated from the drawing and carried in the top netlist.
+     - Every row; bench ``return_sweep`` at slow_hot (design notes 8.3)
+   * - P4
+     - In the input tier the Q2 MID landing ran 0.58 to 0.70 mA a cut, the
+       Q1 collector stacks 0.36 to 0.42 mA a cut on two cuts, and the VB
+       link on Metal1 2.3 mA/um.
+     - Electromigration
+     - Q1 collectors on four cuts a level, the MID landing on 15 and 12
+       cuts, the VB link 3.27 um wide, every width from the current.
+     - ``make density``; unit tests of the sizing functions
+   * - P5
+     - On 20 samples at slow_hot, 8 missed S11 at -7 dB (worst -6.44 dB)
+       with -7.19 dB nominal, because S11 peaked at 32 GHz where the input
+       node nears its cutoff.
+     - Yield
+     - The input line's port end became a half-pi section: Cin 35 fF at
+       RFIN, Lin1 0.28 nH, Lin2 0.24 nH, reviewed as V1 to V7.
+     - Rows s11_samples, s21_mean_samples and s11_3sigma on bench
+       ``small``
+   * - P6
+     - Series resistance of the RF nets is unseen by the capacitance-only
+       extraction: the resistance run gave mean S21 12.12 against 12.47 dB.
+     - Margin
+     - More cuts on MID and the Q1 collectors (P4); BR2 moved off B3. Sign-off
+       stays on capacitance.
+     - ``make resistance``, recorded in design notes 8.6
+   * - P7
+     - Cc's bottom plate faces the intermediate line, and nothing kept chip
+       fill off the tier rows and the RF buses.
+     - Margin
+     - The plate was judged by bench: the bottom plate on IN is better by
+       0.01 dB in S11 and mean S21 and stays. NoMetFiller is drawn over both
+       tier cells. The per-metal nofill datatypes were tried and rejected,
+       because Magic reads them as obstructions and drops the wiring
+       capacitance of the nets under them.
+     - Rows tier_out_input_c and tier_in_input_c; design notes 8.5
+   * - P8
+     - The benches' DC blocks and bias choke are ideal, and 0.1 nH at each
+       port moves S11 and S22 by most of their margin.
+     - User information
+     - The match rows are stated at the macro's pins, and the sensitivity
+       to series inductance and pad capacitance is recorded.
+     - ``python3 -m mssda.pins``, design notes 8.7
+   * - P9
+     - Superseded values read as current in the design notes, the sizing
+       script's PMOS at gm/ID 5.0 against the cells' 4.4, Ic1 written four
+       ways, and the amplifier bench in Python strings.
+     - Consistency
+     - The notes open with the current design; the sizing script takes
+       gm/ID 4.4; Ic1 is written in mssda.sizing alone; benches/amp.sp is a
+       plain deck that the commands only parameterise.
+     - Read; bench ``amp`` gave identical figures before and after
+
+8. Review of the repair plan
+============================
+
+The plan of the repairs above was read by a fresh reviewer against the
+landed project before work began. Each finding, its fix and the test or run
+that covers it are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A TopMetal1 feed to the middle of the IN bus and a west join of the
+       input tier's rails add 2 to 2.3 fF to IN, about 0.3 dB of S11.
+     - Breaks a met row
+     - The IN bus stays on Metal2, fed from the west, and the rails are
+       joined by the widened east link.
+     - Row s11; row tier_in_input_c
+   * - W2
+     - The capacitance-only extraction flatters mean S21 by 0.35 dB and
+       understates S11 by 1.2 dB at slow_hot.
+     - Margin
+     - A resistance run at slow_hot, nominal and 20 samples, is recorded
+       after the redraw, and mean S21 must hold 12 dB in it.
+     - ``make resistance``, design notes 8.6
+   * - W3
+     - One return estimate cannot be safe for both S11 and flatness: a
+       common emitter inductance adds real part to Q1's input.
+     - Risk
+     - The netlist carries the drawn in-cell path alone, and S11, flatness
+       and mean S21 are recorded against the return from 0 to 20 pH.
+     - Bench ``return_sweep``, design notes 8.3
+   * - W4
+     - A nominal S11 of -8 dB passes a fresh 20-sample draw only about two
+       times in three at a sigma of 0.48 dB.
+     - Yield
+     - Design to about -8.35 dB nominal S11 and 12.56 dB mean S21 at
+       slow_hot, and print S11's 3-sigma figure.
+     - Rows s11_samples and s11_3sigma
+   * - W5
+     - The sample rows on the amp bench would cost about 30 CPU-minutes,
+       77 s a sample of it in the tone transient.
+     - CI time
+     - The sample rows run on bench ``small``, the trim and the
+       S-parameter sweep alone, 15 s a sample at slow_hot.
+     - CI time, design notes 8.8
+
+9. Review of the input line
+===========================
+
+The change of the input line was reviewed by a fresh reader with only the
+specification and the changed plan (the half-pi port end with Cin 45 fF,
+Lin1 0.30 nH and Lin2 0.25 nH on the extraction before the redraw), who
+ran about 420 scratch decks. Each finding, its fix and the test or run that
+covers it are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At the fixed code 14, mean S21 on 20 samples at slow_hot reached
+       11.76 dB on sample 8. Trimmed as production trims it (code 17), the
+       same sample gives 12.62 dB.
+     - Blocks a row as first run
+     - The sample rows run bench ``small``, which trims each sample at
+       27 C and 2.5 V before it measures.
+     - Row s21_mean_samples
+   * - V2
+     - With an assumed 10 pH of tier return the present line met S11 on
+       every sample, and flatness and mean S21 became the binding rows, so
+       the topology was chosen on a netlist about to change.
+     - Risk
+     - The drawn returns (0.45 and 3.7 pH) were added first, and the line
+       was retuned on that netlist to Cin 35 fF, Lin1 0.28 nH and Lin2
+       0.24 nH.
+     - Rows at five corners; bench ``return_sweep``
+   * - V3
+     - Flatness at fast_cold rose from 1.87 to 2.43 dB, and with both line
+       inductors at +10 % 3 of 20 samples passed 3 dB.
+     - Margin
+     - The retune holds fast_cold at 2.20 dB nominal. The inductors must be
+       held within 5 %, which gives 2.50 dB with all of them at +5 %.
+     - Row s21_flatness; design notes 8.4
+   * - V4
+     - Pad and bond parasitics at RFIN: 0.1 nH in series fails S11 with
+       either line, and the half-pi end is the more sensitive to 0.2 nH.
+     - Risk
+     - The match rows hold at the macro's pins, and the sensitivity is
+       recorded for the user. A pad's shunt capacitance counts against
+       Cin.
+     - Design notes 8.7; README section 2
+   * - V5
+     - A cap_cmim inserted before Rtin shifts the mismatch draw of every
+       later device, so seed N is a different sample in the two decks.
+     - Risk to comparisons
+     - Cin stands last in the top netlist, so that every device before it
+       keeps its draw.
+     - Read
+   * - V6
+     - The plan claimed Zin stays near 50 ohm, but at 32 GHz it is
+       25.5 + j8.6 ohm. The gain in S11 is a reactance tilt, and the spread
+       at 32 GHz is unchanged (0.50 dB sigma).
+     - Text
+     - The design notes describe the margin as it is.
+     - Design notes 8.4
+   * - V7
+     - The group-delay variation at slow_hot rose from 9.92 to 10.15 ps
+       with Cin 45 fF.
+     - Stretch row
+     - Cin 35 fF.
+     - Row group_delay (stretch)
+
+The reviewer found stability (least K 26.4 and largest \|Delta\| 0.548 at
+every corner, two crossings and codes 0, 12 and 31), the noise figure (5.61
+dB at worst over ten crossings), S11 over those crossings (-7.98 dB at
+worst), the trim range at the crossings and the tolerance of each new value
+at plus or minus 10 % holding. The present line retuned over 12 inductor
+pairs reached -7.43 dB at best, a capacitor across Rtin cost mean S21,
+flatness and noise figure, and the m-derived variant with 0.1 nH in the
+shunt arm bought margin only at 32 GHz, where it is not needed.
