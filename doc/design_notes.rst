@@ -6,14 +6,122 @@
 M-SSDA design notes
 =====================
 
-These notes keep each failure met while the first cut was designed, with its
-cause and fix, and the records that the design review asked for. Sections 1
-to 6 come from schematic simulations. Section 7 covers the drawn core, whose
-figures say whether they come from the extraction or the schematic. A figure
-that names a bench comes from ``signoff sim signoff/mssda.toml`` on that
-bench. A figure that names none comes from a scratch ngspice run with the
-kit's corner libraries, made while the block was designed. Those scratch
-decks are not kept.
+The current design is given first, in section 0. Sections 1 to 8 then keep
+each failure met while it was designed, with its cause and fix, and the
+records that the design reviews asked for, in the order they happened.
+Sections 1 to 6 come from schematic simulations. Sections 7 and 8 cover the
+drawn core, whose figures say whether they come from the extraction or the
+schematic. A figure that names a bench comes from ``signoff sim
+signoff/mssda.toml`` on that bench. A figure that names none comes from a
+scratch ngspice run with the kit's corner libraries, made while the block was
+designed. Those scratch decks are not kept.
+
+0. Current design
+=================
+
+0.1 Circuit
+-----------
+The macro is two npn13G2 cascode tiers in three lumped lines. Tier 1 carries
+the gain and sets the noise, and tier 2 runs below unity gain behind a
+capacitive divider and carries the 5-bit trim. The cells and
+``netlist/mssda.spice`` hold every value, and ``python3 -m mssda.sizing``
+prints the operating point with its node, gain and divider budgets. The main
+elements are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Elements
+     - Set by
+   * - Input line
+     - Cin 35 fF at RFIN, Lin1 0.28 nH, Lin2 0.24 nH, Rtin 100 ohm to VB1
+     - S11 at 1 GHz (Rtin) and at the band edge (half-pi port end, 8.4)
+   * - Tier 1
+     - Q1 nine Nx=1 units against four of Qr1 (225 ohm base resistor), Q2
+       one Nx=10, Cpk 2.3 fF, 0.6 pF base bypass behind 20 ohm, 9.9 kohm
+       bleed
+     - Noise figure and Gm1 Rint/2 (1.8, 1.13); Q2 headroom (1.10)
+   * - Series peaking
+     - Lcc 0.31 nH with Rcc 120 ohm across
+     - Flatness; Rcc keeps the input stable (1.15)
+   * - Intermediate line
+     - Rint 83.4 ohm a half (rppd and rsil in parallel), Lm 0.155 nH a half
+     - Tier-1 gain, +440 ppm/K against the fall of gain when hot (1.13)
+   * - Tier 2
+     - Cc 414 fF, bottom plate on IN, RB2 5 kohm, Q3 ten Nx=1 units against
+       ten of Qr2 (5 kohm base resistor), Q4 one Nx=1, bypass and bleed as
+       tier 1
+     - Gain at fixed current for the trim centre (1.9, 1.13)
+   * - Output line
+     - Rout 94.8 ohm, Lo1 0.092 nH, Lo2 0.188 nH
+     - Gain and S22 at res wcs
+   * - Bias
+     - PMOS diode of two devices on IREF, I1 from 27 devices (27 IREF),
+       VB1 bypass 16.2 pF, VB2 bypass 2.4 pF, VGP filter 20 kohm and
+       1.35 pF
+     - Ic1 (IC1 in mssda.sizing) at 9 to 4 from Qr1
+   * - Divider
+     - VCAS1 from a 2.09 Vbe multiplier with 150 ohm in series, VCAS2 from
+       a string over one diode at 0.735, 1.9 pF bypasses
+     - Collector-base headroom at 2.375 V and Vce at 2.625 V (1.13, 1.18)
+   * - Trim DAC
+     - Ten fixed units of IREF/3 and binary bits of 1 to 16 units, 24 um by
+       2 um PMOS of four fingers, switches 4 um wide a unit
+     - Code range about the trim centre (1.9, 2.2)
+   * - Supply
+     - Three 5.4 pF capacitors behind 10 ohm and 0.6 pF on VCCL
+     - Group delay and stability (1.5, 1.16)
+   * - Estimated loads
+     - Route 0.1 nH on VCC, VB1, VB2, VCAS1 and VCAS2; emitter returns
+       0.45 pH (tier 1) and 3.7 pH (tier 2); 8 fF on IN1, OUT1 and OUT2,
+       4 fF on OUT1C, 5 fF on RFIN and RFOUT
+     - Stability (4.3); returns drawn in the cells (8.3)
+
+The two tiers and the bias are drawn from the kit's PCells by
+``make layout`` and simulated from their capacitance-only extraction in
+every row. Their straps and via groups are sized from their currents at
+85 C and 2.625 V (8.2). The figures of the current design are those of the
+README's results table.
+
+0.2 Superseded values
+---------------------
+Sections 1 to 8 keep values that later steps replaced. The values in the
+following table must not be read as current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Section
+     - Superseded
+     - Current
+   * - 1.3, 1.13, 1.19, 7.3
+     - Lin1 0.155 or 0.209 nH and Lin2 0.179 nH, no Cin
+     - Cin 35 fF, Lin1 0.28 nH, Lin2 0.24 nH (8.4)
+   * - 1.8
+     - Q2 one Nx=4, Rint 82 ohm, Lm 0.27 nH, Cc 400 fF
+     - Q2 Nx=10, Rint 83.4 ohm, Lm 0.155 nH, Cc 414 fF (1.13)
+   * - 1.18
+     - VCAS1 from a 2.24 Vbe multiplier alone
+     - 2.09 Vbe with 150 ohm in series
+   * - 2.1
+     - I1 of 29 devices and Ic1 of 3.047 mA
+     - I1 of 27 IREF and Ic1 near 6.3 mA at tt (row ic1_settled)
+   * - 2.2
+     - DAC switches of 1 um a unit
+     - 4 um a unit
+   * - 4.1
+     - Q1 of eight emitters
+     - Nine
+   * - 7.1, 7.2
+     - Cell sizes and wiring of the first drawing of the core
+     - Section 8.5
+   * - 7.7
+     - Wire widths of 1 um per mA, the input tier's rails joined by 1.2 um
+       and the returns not estimated
+     - Sections 8.2 and 8.3
 
 1. Tiers and lines
 ==================
@@ -1845,4 +1953,719 @@ extraction is capacitance only, so the IN bus's 13 ohm and any common
 emitter return are not simulated; the review found that 20 pH of common
 return on tier 1 takes the flatness at slow_hot to 3.26 dB (design review
 K8), so the macro's VSS must be a mesh under both tiers. The input tier's
-two VSS rails are joined inside by 1.2 um only and must both be fed.
+two VSS rails are joined inside by 1.2 um only and must both be fed. Section 8 replaces
+these items: the widths follow the kit's limits (8.2), the rails are joined
+and the returns estimated (8.3), and a resistance run is recorded (8.6).
+
+8. Repairs before release
+=========================
+
+The pre-release review of the drawn core (design review section 7, with the
+review of its repair plan in section 8) found faults that DRC, LVS and the
+rows cannot see. This section records the repairs. Every figure comes from
+the capacitance-only extraction of the redrawn cells unless it says
+otherwise.
+
+8.1 Operating-point fallback
+----------------------------
+ngspice 45 falls back to a transient operating point when gmin and source
+stepping fail, and a figure read after it comes from a pseudo-transient end
+state. The log scan of ``mssda/simulate.py`` now stops on every failed
+stepping ("Dynamic gmin stepping failed", "True gmin stepping failed",
+"spice3 gmin stepping failed", "gmin step failed", "source stepping
+failed"), on the fallback ("Transient op started", "Transient op finished
+successfully", "Transient op failed") and on "received NaN", with the texts
+taken from ngspice's own source (``cktop.c``, ``optran.c``). Every command
+bench's ``.spiceinit`` carries ``optran 1 1 1 0 10u 0``, which keeps the
+first Newton attempt and both steppings but switches the fallback off, and
+the plain decks ``divider`` and ``rppd_noise`` open their control section
+with the same line. ngspice prints nothing when it reads the line, so a unit
+test runs a deck with a floating node and shows that it stops with "The
+operating point could not be simulated successfully" and no transient
+operating point. Each bench's note counts the gmin and source steppings of
+its runs.
+
+Every bench was run at slow_hot and at slow, with its samples where a row has
+them. One run stepped: the VB1 impedance probe of bench ``bias`` went
+through two gmin steppings at slow and stopped on "The temperature limiting
+function received NaN" at slow_hot. It now starts near its solution, with
+the node starts of bench ``dac`` scaled by a parameter that stays at 0
+through the unpowered transient, because under ``uic`` ngspice takes a
+nodeset as an initial condition. The probe's trim sources had no DC value,
+so its operating point stood at code 0 under a title of code 12. They now
+hold code 12, with the drains of bits 3 and 2 started high, and the probe
+gives 8.06 ohm at slow_hot and 9.04 ohm at fast with no stepping (bench
+``bias``). No other run stepped.
+
+8.2 Current density
+-------------------
+``layout/kit.py`` holds the kit's maximum current densities for 11 years at
+105 C (SG13G2 process specification, section 2.15) once, and its functions
+``line_width`` and ``cut_count`` size every strap and via group of the three
+cells from the current that it carries at 85 C and 2.625 V. A line carries
+its density times its width: 1 mA/um on Metal1 (no current below 0.36 um,
+which the specification does not rate), 2 mA/um on Metal2 to Metal5, 15 and
+16 mA/um on the top metals. A cut of Via1 to Via4 carries 0.4 mA, of TopVia1
+1.4 mA and of TopVia2 10 mA. The pin currents at the fast corner and code 31,
+where they are largest, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - mA
+     - Run
+   * - Tier-1 return (Q1, Qr1, bleed)
+     - 11.04
+     - Bench ``vce``, fast, 2.625 V, code 31 (note of the VSS pins)
+   * - Tier-2 return (Q3, Qr2, Q4, bleed)
+     - 3.54
+     - Same run
+   * - I1 on VB1
+     - 3.27
+     - Bench ``bias``, fast
+   * - Bias supply
+     - 3.40
+     - Bench ``bias``, fast
+   * - Ic2 at code 31
+     - 1.74
+     - Bench ``tier_out``, fast
+
+A single unit's stack is sized for the row's mean current times 1.31, the
+largest emitter share of rows emitter_share_q1 and emitter_share_q3. Each
+module records every strap and via group with its net, current and box
+(``build/gds/CELL.currents.csv``). ``make density`` runs
+``layout/density.py`` in KLayout, which rebuilds the nets of each cell from
+its metals, cuts and pin labels, counts the cuts of every recorded group on
+the drawing, checks that every recorded strap lies on its net, and fails on
+any via group of a recorded net that no record names. Only the eight Via1
+cuts that the npn13G2 PCell draws over each emitter (3.2 mA) are left to the
+unit currents. The main groups are given in the following table (``make
+density``, the three cells of this section, no failure among 554 strap and
+cut levels).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 10 18 10
+
+   * - Cell
+     - Group
+     - Net
+     - mA
+     - Drawn
+     - Limit mA
+   * - tier_in
+     - Q1 collector, each of 9 (Metal1, Via1 to Via4)
+     - MID
+     - 1.12
+     - 1.85 um, 4 cuts a level
+     - 1.85, 1.60
+   * - tier_in
+     - MID bus, widest section (Metal5)
+     - MID
+     - 5.58
+     - 2.79 um
+     - 5.59
+   * - tier_in
+     - Q2 MID landing, north and south (Via2 to Via4)
+     - MID
+     - 5.58, 4.47
+     - 15, 12 cuts a level
+     - 6.00, 4.80
+   * - tier_in
+     - Q2 collector stacks, each of 5 (Via1 to Via4, TopVia1)
+     - OUT
+     - 1.55
+     - 4 and 2 cuts
+     - 1.60, 2.80
+   * - tier_in
+     - VB link and buses (Metal1)
+     - VB
+     - 3.27, 2.14
+     - 3.27, 2.15 um
+     - 3.27, 2.15
+   * - tier_in
+     - Emitter straps between units (Metal2)
+     - VSS
+     - 4.45
+     - 2.40 um
+     - 4.80
+   * - tier_in
+     - Rails and east link (Metal2)
+     - VSS
+     - 7.72
+     - 3.865 um
+     - 7.73
+   * - tier_out
+     - Q3 collector, each of 10 (Metal1, Via1 to Via4)
+     - MID
+     - 0.23
+     - 0.70 um, 2 cuts
+     - 0.70, 0.80
+   * - tier_out
+     - End columns, rows A and B (Metal2)
+     - VSS
+     - 3.54
+     - 2.80 um
+     - 5.60
+   * - tier_out
+     - Rails (Metal2)
+     - VSS
+     - 3.54
+     - 1.77 um
+     - 3.54
+   * - tier_out
+     - Q4 emitter (Via2 to Via4), collector (Metal1, Via1 to Via4)
+     - MID, OUT
+     - 1.88
+     - 6 cuts, 1.88 um
+     - 2.40, 1.88
+   * - tier_out
+     - VB drop of each row (Via2)
+     - VB
+     - 0.83
+     - 3 cuts
+     - 1.20
+   * - bias
+     - Supply and VB1 trunks (Metal3), buses (Metal4)
+     - VCC, VB1
+     - 3.40, 3.27
+     - 2.0, 3.0 um
+     - 4.0, 6.0
+   * - bias
+     - VB1 riser (Via4, TopVia1, TopVia2)
+     - VB1
+     - 3.27
+     - 16, 4, 1 cuts
+     - 6.4, 5.6, 10
+   * - bias
+     - I2 and VB2 pads (Metal1, Via1)
+     - I2, VB2
+     - 1.66
+     - 1.96 um, 8 cuts
+     - 1.96, 3.2
+
+The rails are sized for the whole return of their cell, so that either pin
+alone carries it. Besides the faults of the review (the single-via chain of
+the output tier's north rail, the Q2 MID landing, the Q1 collector stacks
+and the VB link), the sizing found four more: Q4's emitter via on 4 cuts for
+1.88 mA, Q4's collector Metal1 at 1.85 um, each row's VB drop in the output
+tier on 2 cuts for 0.83 mA, and the bias cell's top n-tap band, whose via
+stacks had no metal path to VCC. A continuous ptap strip under a rail also
+forms a second rail in Metal1 that carries 20 to 40 % of the rail's current
+through its end ties, so both tiers now tie their rails down through
+separate tap pieces of one via each (``kit.tap_row``). The sizing functions
+have unit tests with known answers.
+
+8.3 Emitter returns
+-------------------
+Each tier cell stands on its own. The input tier's rails are joined by the
+east link, widened to 3.865 um, and each rail is a VSS pin over its length.
+The output tier's rails are joined by Metal2 columns over the dummies at
+both row ends, and each rail is a VSS pin over its length. The common return
+of each tier along its drawn path, from the emitters to the pins, is
+estimated from the drawing with the partial inductance of each Metal2 strap
+(Rosa's formula for a bar, 0.49 um thick, Grover's for the mutual
+inductance of parallel and collinear pieces), the network of pieces carrying
+the emitter currents as they enter it. The estimates are given in the
+following table in pH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSS mesh landing
+     - Tier 1
+     - Tier 2
+   * - Along both pins
+     - 0.45
+     - 3.73
+   * - At the middle of each pin
+     - 1.08
+     - 6.05
+   * - One pin alone
+     - 7.89
+     - 6.67
+
+In the input tier each Q1 emitter sits between two 2.4 um straps 5.8 um
+apart, each 9.39 um long to its rail (4.58 pH). Eight straps in parallel in
+the north row give 1.17 pH and seven in the south 1.29 pH with their mutual
+coupling, the rows carry 5/9 and 4/9 of the current, and the opposite
+currents of the two rows take off 0.22 pH, so the straps give 0.39 pH and the
+emitter band 0.03 pH. A rail adds 14.9 pH over half its length and the east
+link 14.5 pH, which count only where the mesh does not land along the pins.
+In the output tier the emitter bands (1.555 um, 62.8 um between the end
+columns) carry each Q3 current to both ends in inverse proportion to the
+distance, at most a quarter of the tier's current, and the rails are fed at
+both ends and drained along their length. ``python3 layout/returns.py
+build/gds/mssda_tier_out.currents.csv`` cuts every strap into 0.1 um
+filaments and sums their partial self and mutual inductances: the parts
+alone add to 4.82 pH, and the band and rail loops, which carry opposite
+currents, take off 1.09 pH.
+
+The top netlist carries the values for a mesh that lands along both pins,
+0.45 pH for tier 1 and 3.7 pH for tier 2 (LRET1 and LRET2), because both
+cells bring out their rails as pins for it. The path through the macro's
+VSS mesh is left out until the mesh is drawn, since a return inductance adds
+real part to Q1's input, which helps S11 while it costs flatness. S11, mean
+S21 and flatness against the tier-1 return are given in the following table,
+from bench ``return_sweep`` at slow_hot and code 14 (the code that the
+production trim chooses there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tier-1 return (pH)
+     - S11 (dB)
+     - Mean S21 (dB)
+     - Flatness (dB)
+   * - 0
+     - -8.43
+     - 12.54
+     - 1.09
+   * - 5
+     - -8.47
+     - 12.20
+     - 2.22
+   * - 10
+     - -8.47
+     - 11.85
+     - 3.16
+   * - 15
+     - -8.46
+     - 11.51
+     - 3.94
+   * - 20
+     - -8.45
+     - 11.18
+     - 4.56
+
+With the half-pi input line S11 no longer leans on the return, while mean
+S21 falls 0.07 dB and flatness rises 0.22 dB for every pH. The worst of the
+20 samples at slow_hot lies 0.29 dB under the nominal mean S21 (bench
+``small``), so the 5 pH that design review K8 allowed the macro's mesh, which
+takes the nominal to 12.20 dB, would leave the sample row no margin. The
+mesh under tier 1 must keep the common return that it adds under about
+1.5 pH.
+
+8.4 Input match on mismatch samples
+-----------------------------------
+Before the repair, S11 at slow_hot peaked at 32 GHz, where the input node
+nears the cutoff of its T section and Zin had fallen to 19.7 - j3.7 ohm. On
+20 samples at slow_hot bench ``small`` gave S11 from -8.12 to -6.44 dB
+(sigma 0.48 dB), so 8 samples missed the -7 dB row, and mean S21 from 12.09
+to 12.49 dB (circuit of commit 09b40cd). The design targets were about
+-8.35 dB of nominal S11 and 12.56 dB of nominal mean S21 at slow_hot (design
+review W4). Three attempts were made.
+
+1. The single T section retuned. Scaling Lin1 and Lin2 bought at most
+   0.07 dB (7.3), and the review of the input line found -7.43 dB at best
+   over 12 pairs, too little for a spread of 0.48 dB.
+2. A shaped termination. A capacitor of 20 or 40 fF across Rtin gave S11
+   of -7.95 or -8.31 dB, but mean S21 fell to 11.97 or 11.36 dB, flatness
+   rose to 2.89 or 4.37 dB and the noise figure to 5.49 or 5.91 dB at
+   slow_hot (review scratch runs, design review section 9).
+3. A half-pi port end, adopted. A cap_cmim Cin from RFIN to VSS makes the
+   port end of the section mid-shunt, and both inductors grow. The series
+   m-derived form, with 0.1 nH in series with Cin, bought margin only at
+   32 GHz, where it is not needed, for one more inductor.
+
+The half-pi end was tuned in scratch copies of the top netlist on the
+redrawn tiers with their returns (code 14 at slow_hot and 12 at fast_cold,
+45 variants). Larger Lin2 raises the node at the band edge, which lifts mean
+S21 and lowers the noise figure at slow_hot, because the termination's noise
+is kept off the node there, but it peaks fast_cold. Some of the points are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cin (fF), Lin1, Lin2 (nH)
+     - S11 at 1 GHz, slow_hot (dB)
+     - S11 above 15 GHz, slow_hot (dB)
+     - Mean S21, slow_hot (dB)
+     - Noise figure, slow_hot (dB)
+     - Flatness, fast_cold (dB)
+   * - 0, 0.209, 0.179 (before)
+     - -8.58
+     - -7.47
+     - 12.46
+     - 5.19
+     - 1.78
+   * - 30, 0.28, 0.22
+     - -8.50
+     - -8.72
+     - 12.50
+     - 5.20
+     - 2.12
+   * - 35, 0.28, 0.24 (adopted)
+     - -8.48
+     - -8.72
+     - 12.51
+     - 5.17
+     - 2.20
+   * - 40, 0.30, 0.24
+     - -8.47
+     - -9.55
+     - 12.53
+     - 5.20
+     - 2.29
+   * - 35, 0.26, 0.24
+     - -8.49
+     - -8.06
+     - 12.47
+     - 5.13
+     - 2.08
+
+The adopted point keeps S11 at 32 GHz about 1 dB under its 1 GHz value,
+which Rtin sets and which varies little between samples. The figures of the
+macro at the trimmed code are given in the following table (bench ``amp``,
+``signoff run signoff/mssda.toml`` on commit f4efc3b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Tone (dB)
+     - Mean S21 (dB)
+     - Flatness (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - Group delay (ps)
+   * - tt
+     - 13
+     - 13.14
+     - 13.18
+     - 0.56
+     - 4.36
+     - -8.81
+     - -8.28
+     - 9.62
+   * - slow
+     - 14
+     - 12.89
+     - 12.58
+     - 0.80
+     - 4.19
+     - -8.16
+     - -8.06
+     - 9.55
+   * - slow_hot
+     - 14
+     - 12.98
+     - 12.51
+     - 1.19
+     - 5.17
+     - -8.48
+     - -8.06
+     - 10.12
+   * - fast
+     - 12
+     - 13.19
+     - 13.60
+     - 1.66
+     - 4.64
+     - -9.54
+     - -8.45
+     - 10.44
+   * - fast_cold
+     - 12
+     - 13.07
+     - 13.58
+     - 2.20
+     - 3.69
+     - -9.37
+     - -8.43
+     - 10.52
+
+On the 20 samples at slow_hot S11 lies from -8.54 to -7.89 dB (sigma
+0.22 dB, 3-sigma figure -7.64 dB) and mean S21 from 12.22 to 12.56 dB
+(same run), so both sample rows hold. At 32 GHz Zin is not near 50 ohm (the
+review found 25.5 + j8.6 ohm with Cin 45 fF), and the spread of S11 there is
+unchanged at about 0.5 dB sigma. The gain is a tilt of the input reactance
+that moves the band-edge value about 1 dB under the 1 GHz value, not a
+flatter image impedance. The same tilt makes the match more sensitive to
+series inductance at RFIN (8.7).
+
+Flatness at fast_cold rose from 1.78 to 2.20 dB. It follows the lumped
+inductors, as given in the following table (scratch copies of the adopted
+netlist, code 14 at slow_hot and 12 at fast_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductors
+     - Flatness, fast_cold (dB)
+     - Mean S21, slow_hot (dB)
+     - S11, slow_hot (dB)
+   * - All at -5 %
+     - 1.90
+     - 12.39
+     - -8.50
+   * - As drawn
+     - 2.20
+     - 12.51
+     - -8.48
+   * - All at +5 %
+     - 2.50
+     - 12.63
+     - -8.47
+   * - All at +10 %
+     - 2.78
+     - 12.75
+     - -8.45
+   * - Lin1 and Lin2 at +10 %
+     - 2.50
+     - 12.61
+     - -8.45
+
+The review found 3 of 20 samples over 3 dB at fast_cold with the line
+inductors at +10 % on its first point, so the lumped inductors must be held
+within 5 % of their values, which keeps the nominal at 2.5 dB with the
+sample spread (about 0.36 dB) inside the row.
+
+8.5 Smaller layout repairs
+--------------------------
+The redrawn cells are given in the following table (``make layout`` and
+``signoff run signoff/core.toml``, which passes DRC and LVS on all three).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Changes
+   * - mssda_tier_in
+     - 99.87 x 30.22
+     - 3,018
+     - Sizing of 8.2, a 2.4 um VSS strap between every pair of units, the
+       rails joined at the east, Cpk and the step to TopMetal1 moved over
+       the west dummies, which cuts the IN bus from 45.6 to 35.9 um
+   * - mssda_tier_out
+     - 119.17 x 21.36
+     - 2,545
+     - Sizing of 8.2, the rails joined at both ends, B3 moved 0.75 um north
+       off BR2
+   * - mssda_bias
+     - 141.20 x 124.40
+     - 17,565
+     - Every group recorded, the supply trunks run up to the top n-tap band
+
+The three cells add up to 23,128 um2, about 3 % over the 150 x 150 um
+budgeted for the core. The extracted wiring of the line nets is given in
+the following table in fF (``signoff run signoff/core.toml``, before on
+commit 09b40cd, after on the redrawn cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Before
+     - After
+   * - mssda_tier_in
+     - IN
+     - 8.62
+     - 7.83
+   * -
+     - MID
+     - 21.08
+     - 23.60
+   * -
+     - OUT
+     - 6.54
+     - 7.05
+   * - mssda_tier_out
+     - IN
+     - 5.79
+     - 5.79
+   * -
+     - B3
+     - 13.02
+     - 12.98
+   * -
+     - MID
+     - 14.77
+     - 14.75
+   * -
+     - OUT
+     - 1.25
+     - 1.21
+
+MID of the input tier grew with the larger collector stacks and the 15
+straps, and OUT with the taller bars and the second TopVia1 cut. IN splits
+into 1.07 fF for Cpk and its step, 2.81 fF for the bus (79 aF/um) and
+3.95 fF for the nine bases with their stubs (probe extractions), so the
+core row tier_in_input_c still reads 108.07 fF at slow_hot against 106 fF.
+Grouping the Qr1 units at the row ends would shorten the bus further but
+moves them off Q1's thermal centroid, and Cpk's plates cannot be swapped,
+because netgen does not permute the pins of cap_cmim. The row stays open
+after three drawings (112.3, 108.8 and 108.07 fF). With the half-pi input
+line S11 holds its rows on every sample, so the row is a margin gate that
+the design no longer depends on.
+
+B3 ran over BR2 for 46.7 um, but the coupling was 0.88 fF with the overlap
+and 0.85 fF without it, and BR2 beside the Q3 base stacks raised it to
+1.25 fF, so B3 moved off BR2 and BR2 stays on the gap line.
+
+Cc's bottom plate faces IN, the intermediate line's node. The two
+orientations were compared on the output tier of commit 077172c, with the
+figures given in the following table (benches ``tier_out`` and ``amp``,
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bottom plate on IN (kept)
+     - Bottom plate on B3
+   * - Extracted IN and B3 (fF)
+     - 5.79 and 12.98
+     - 3.61 and 14.59
+   * - cin_ff, tt and slow_hot (fF)
+     - 82.54 and 92.34
+     - 81.78 and 91.56
+   * - Mean S21 at slow_hot (dB)
+     - 12.474
+     - 12.461
+   * - Flatness at slow_hot (dB)
+     - 1.677
+     - 1.655
+   * - S11 at slow_hot (dB)
+     - -7.195
+     - -7.186
+
+The bottom plate on IN is better by about 0.01 dB in S11 and mean S21, the
+two rows with the least margin, and stays. No run here models substrate
+resistance, which is what the plate's orientation would mainly move.
+
+Chip fill is kept off both tier cells by NoMetFiller (160/0) over each cell,
+which the kit's metal filler honours on every metal. The per-metal nofill
+datatypes (Metal1.nofill and so on) were drawn first, but Magic reads them
+as obstructions and drops the capacitance of the wiring under them: the IN
+wiring of the input tier extracted at 0.40 fF instead of 8.62 fF, and B3 of
+the output tier at 0.16 fF instead of 13.4 fF, while DRC and LVS passed.
+The extraction with NoMetFiller equals the one without it.
+
+8.6 Resistance record
+---------------------
+``make resistance`` runs bench ``amp`` on the nominal part and bench
+``small`` on 20 mismatch samples at slow_hot, with the wire resistance of
+the three drawn cells extracted (``benches/resistance.toml``, kept out of
+``signoff/``). Sign-off stays on the capacitance-only extraction. The
+record on commit bd82824 (about 2,470 wire resistors) is given in the
+following table against the capacitance-only figures of commit f4efc3b, whose circuit is the
+same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow_hot
+     - Capacitance only
+     - Resistance and capacitance
+   * - Code
+     - 14
+     - 13
+   * - Mean S21 (dB)
+     - 12.51
+     - 12.157
+   * - Flatness (dB)
+     - 1.19
+     - 1.586
+   * - S11 (dB)
+     - -8.48
+     - -8.48
+   * - Noise figure (dB)
+     - 5.17
+     - 5.20
+   * - Mean S21 on 20 samples, worst (dB)
+     - 12.22
+     - 12.035
+   * - S11 on 20 samples, worst (dB)
+     - -7.89
+     - -8.30
+
+Mean S21 holds 12 dB in the record too, on every sample, with 0.035 dB to
+spare. The gap to the
+capacitance-only figures is 0.36 dB of mean S21. On the drawing before
+this section the review's nominal run gave 12.12 against 12.47 dB.
+
+8.7 Pin parasitics
+------------------
+The match rows hold at the macro's pins. ``python3 -m mssda.pins`` takes the
+amplifier bench's S-parameters and chains a series inductance at each port,
+and a shunt capacitance at RFOUT inside the output's series inductance. The
+worst S11 and S22 from 1 to 32 GHz are given in the following table in dB
+(bench ``amp`` of commit f4efc3b, slow_hot, tt and fast_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - S11 slow_hot
+     - S22 slow_hot
+     - S11 tt
+     - S22 tt
+     - S11 fast_cold
+     - S22 fast_cold
+   * - At the pins
+     - -8.48
+     - -8.06
+     - -8.81
+     - -8.28
+     - -9.37
+     - -8.43
+   * - 0.05 nH at each port
+     - -7.79
+     - -7.83
+     - -8.82
+     - -7.86
+     - -9.39
+     - -7.80
+   * - 0.1 nH at each port
+     - -6.52
+     - -7.46
+     - -8.10
+     - -7.33
+     - -9.40
+     - -7.13
+   * - 0.2 nH at each port
+     - -4.30
+     - -6.50
+     - -5.48
+     - -6.19
+     - -7.57
+     - -5.83
+   * - 35 fF at RFOUT
+     - -8.48
+     - -7.10
+     - -8.81
+     - -7.54
+     - -9.37
+     - -7.99
+   * - 0.1 nH at each port and 35 fF at RFOUT
+     - -6.52
+     - -8.67
+     - -8.11
+     - -9.43
+     - -9.40
+     - -9.96
+
+A route of 0.05 nH at each pin keeps both rows, and 0.1 nH at RFIN fails
+S11 at slow_hot, as it did with the T section (-6.36 dB on the circuit of
+commit 09b40cd). A longer route must be absorbed into Lin1 and Lo2, and a
+pad's capacitance at RFIN counts against Cin (the review found that Cin of
+15 fF with a 30 fF pad keeps -8.46 dB). The 35 fF at RFOUT alone costs
+1 dB of S22 but is matched by 0.1 nH of series route.
+
+8.8 Bench time
+--------------
+The sample rows run on bench ``small``, the trim and the S-parameter sweep
+alone: 15.4 s a sample at slow_hot against 100.8 s for bench ``amp``, of
+which 89.5 s is the deck with the noise run and the tone (bench runs on the
+circuit of commit 09b40cd). The 20 samples at slow_hot take 163 s on 2
+cores. ``make test`` took 12 min 17 s on 8 cores on commit f4efc3b, of
+which 589 s went to the rows of ``signoff/mssda.toml``, against 11 min 41 s
+for the whole of ``.ci/run`` on commit 7a8fdc9.
