@@ -81,10 +81,6 @@ RATED_WIDTH = {"Metal1": 0.36}
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
              "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
 
-# Currents are sized at 85 C and 2.625 V. Every current of the core comes from
-# the PTAT reference, so a 27 C current grows by this factor at 85 C.
-HOT = (85.0 + 273.15) / (27.0 + 273.15)
-
 # Pin currents of the core cells in mA at 85 C and 2.625 V, at the fast corner
 # and code 31, where they are largest, with the extracted core: the tier
 # returns from the vce bench's note, I1, I2 and the bias supply from the bias

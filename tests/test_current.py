@@ -53,10 +53,6 @@ def test_an_unloaded_group_still_has_a_cut():
     assert kit.cut_count("Via3", 0.0) == 1
 
 
-def test_hot_factor_is_ptat():
-    assert kit.HOT == pytest.approx(358.15 / 300.15)
-
-
 @pytest.mark.parametrize("call", [
     lambda: kit.line_width("Metal9", 1.0),
     lambda: kit.line_width("Metal1", -1.0),
