@@ -646,7 +646,8 @@ The route inductance of every bias and supply feed was swept from 0 to
 signoff/mssda.toml route_sweep --corner fast_cold`` (schematic, run once
 outside CI). The least Rollett K falls from 92.2 with no route to 81.2 at
 0.1 nH and 70.9 at 0.2 nH, always at code 31 between 3.6 and 8 GHz, and the
-largest \|Delta\| stays at 0.22.
+largest \|Delta\| stays at 0.22. S11 and flatness bound the route more
+tightly (README section 3).
 
 5. Crossings and convergence
 ============================

@@ -718,3 +718,24 @@ at plus or minus 10 % holding. The present line retuned over 12 inductor
 pairs reached -7.43 dB at best, a capacitor across Rtin cost mean S21,
 flatness and noise figure, and the m-derived variant with 0.1 nH in the
 shunt arm bought margin only at 32 GHz, where it is not needed.
+
+10. Conditions of use
+=====================
+
+The finding on the conditions of the rows is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The documents omitted the input level, the shared ground and the
+       top-level route estimates on which binding rows depend.
+     - User information
+     - README sections 1, 2 and 3 state them.
+     - Read

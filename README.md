@@ -44,10 +44,17 @@ divider and the trim DAC are schematic. The figures come from `signoff run
 signoff/mssda.toml` on commit f4efc3b, run by `make test`. The trimmed rows
 are taken at the code that the production trim chose at 27 C and 2.5 V under
 each corner's process (13 at tt, 14 at the slow corners, 12 at the fast
-corners). The last column but one gives the worst figure of the extracted
-core before the repairs of the drawn core, from the run on commit bf707d2
-that the release before this one cites. The results are given in the
-following table.
+corners).
+
+Every gain row is small-signal and holds for inputs of -50 dBm available or
+less, the level of the tone row. S21 for the production trim must be
+measured at that level or below. At larger inputs the gain rises and the
+second harmonic grows, and no linearity figure is specified.
+
+The last column but one gives the worst figure of the extracted core before
+the repairs of the drawn core, from the run on commit bf707d2 that the
+release before this one cites. The results are given in the following
+table.
 
 | Row | Limit | tt | Worst, extracted | Worst at | Before repairs | Status |
 |---|---|---|---|---|---|---|
@@ -144,6 +151,11 @@ Cin. The assembly of the macro must also hold the added common return of
 the input tier's VSS under about 1.5 pH (design notes 8.3), and the lumped
 inductors within 5 % of their values (design notes 8.4).
 
+The rows hold with VSS and the grounds of both ports joined at the macro. An
+inductance shared between VSS and the port grounds feeds the output back to
+the input. One well below that of a 0.05 nH pin route already takes K below
+1 and S22 above -7 dB.
+
 ## 3 Drawn core
 
 `make layout` draws the input tier, the output tier and the bias from the
@@ -165,8 +177,12 @@ tiers. The cells are given in the following table.
 | mssda_bias | 141.20 x 124.40 | 17,565 | doc/layout_mssda_bias.png |
 
 The three cells add up to 23,128 um2, about 3 % over the 150 x 150 um
-budgeted for the core, and are not yet placed together. The plots are made
-by `make plots` (layout/png.py).
+budgeted for the core, and are not yet placed together. Every row is judged
+with the top level's estimated routes of 0.1 nH on VCC, VB1, VB2, VCAS1 and
+VCAS2. The rows fail with 0.2 nH on each route (S11 and flatness), so the
+drawn top level must keep each route near its estimate.
+
+The plots are made by `make plots` (layout/png.py).
 
 ![Input tier](doc/layout_mssda_tier_in.png)
 
